@@ -1,0 +1,35 @@
+* cesdriveamp closed-loop bandwidth with the 10 pF load
+.include $ROOT/spice/cesdriveamp.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vin src 0 dc 0.4125 ac 1
+Rs src inp 50
+Xdut vdd vss 0 inp out pd cesdriveamp
+Cl out 0 10p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* An operating point can sit in the beta multiplier's zero-current state, so
+* the figure is printed only when the output is where the loop puts it.
+op
+let outdc = v(out)
+echo "out_dc = $&outdc"
+if abs(outdc - 1.65) < 0.05
+  ac dec 50 10k 1g
+  let gain = db(v(out)/v(src))
+  meas ac g0 find gain at=10k
+  let g3 = g0 - 3
+  meas ac fbw when gain=g3 fall=1
+  meas ac gpeak max gain
+  let bw_mhz = fbw/1e6
+  let peaking_db = gpeak - g0
+  echo "bw_mhz = $&bw_mhz"
+  echo "peaking_db = $&peaking_db"
+else
+  echo "operating point off: out $&outdc V"
+end
+.endc
+.end

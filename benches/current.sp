@@ -1,0 +1,22 @@
+* cesdriveamp supply current, out at 1.65 V, from a transient
+.include $ROOT/spice/cesdriveamp.spice
+
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+Vpd pd 0 0
+Vin src 0 0.4125
+Rs src inp 50
+Xdut vdd vss 0 inp out pd cesdriveamp
+Cl out 0 10p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) i(Vdd)
+tran 5n 20u 0 20n
+meas tran idd avg i(Vdd) from=18u to=20u
+meas tran vout avg v(out) from=18u to=20u
+let idd_ma = abs(idd)*1e3
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,32 @@
+* cesdriveamp rejection of a 1 MHz ripple on vss alone, input-referred
+.include $ROOT/spice/cesdriveamp.spice
+
+* Source, load and sgnd sit on the quiet ground (node 0), and vdd is referred to it.
+Vdd vdd 0 {vdd}
+Vss vss 0 dc 0 ac 0
+Vpd pd 0 0
+Vin src 0 dc 0.4125 ac 1
+Rs src inp 50
+Xdut vdd vss 0 inp out pd cesdriveamp
+Cl out 0 10p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let outdc = v(out)
+echo "out_dc = $&outdc"
+if abs(outdc - 1.65) < 0.05
+  ac lin 1 1meg 1meg
+  let signal = mag(v(out))
+  alter Vin acmag=0
+  alter Vss acmag=1
+  ac lin 1 1meg 1meg
+  let ripple = mag(v(out))
+  let rej_db = db(ac1.signal/ripple)
+  echo "rej_db = $&rej_db"
+else
+  echo "operating point off: out $&outdc V"
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+* cesdriveamp settling of 0.7 V output steps between 1.8 and 2.5 V, to 0.5 mV
+.include $ROOT/spice/cesdriveamp.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+
+* INPUT STEPS through 50 ohm with 2 ns edges, rising at 1 us and falling at 2 us, near the top
+* of the range where the divider takes most of the stage-2 load current
+Vin src 0 pwl(0 0.45 1u 0.45 1.002u 0.625 2u 0.625 2.002u 0.45)
+Rs src inp 50
+Xdut vdd vss 0 inp out pd cesdriveamp
+Cl out 0 10p
+
+* Tolerances are tight because the default reltol allows 1.8 mV on a 1.8 V node,
+* more than the 0.5 mV band.
+.option method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7
+.control
+set num_threads=1
+save v(out)
+tran 0.2n 3u 0 0.5n
+meas tran outstart avg v(out) from=0.8u to=1u
+if abs(outstart - 1.8) < 0.05
+  set wr_singlescale
+  set wr_vecnames
+  wrdata settle.txt v(out)
+  echo "rise_edge = 1e-6" > settle.par
+  echo "fall_edge = 2e-6" >> settle.par
+  echo "window = 100e-9" >> settle.par
+  echo "tolerance = 0.5e-3" >> settle.par
+else
+  echo "start level off: out $&outstart V"
+end
+.endc
+.end

@@ -1,0 +1,94 @@
+import argparse
+import sys
+
+from post import run, run_folder
+from settling import settling_time, window_mean
+from spicedata import SpiceDataError, read_wrdata, parse_number
+
+USAGE = """\
+The settle bench steps the output up at rise_edge and down at fall_edge and
+writes the record and its parameters (seconds and volts, plain numbers):
+
+  .csparam rise_edge={rise_edge}
+  .csparam fall_edge={fall_edge}
+  ...
+  set wr_singlescale
+  set wr_vecnames
+  wrdata settle.txt v(out)
+  echo "rise_edge = $&rise_edge" > settle.par
+  echo "fall_edge = $&fall_edge" >> settle.par
+  echo "window = 50e-9" >> settle.par
+  echo "tolerance = 0.5e-3" >> settle.par
+
+Each step's final value is the time-weighted mean over the window before
+the next edge (the record end for the falling step), and the output must
+stay inside the band for hold (default: window) before that point. Edges
+are the start of the input transition.
+"""
+
+KEYS = {"rise_edge", "fall_edge", "window", "tolerance"}
+OPTIONAL = {"hold"}
+
+
+def read_parameters(path):
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except FileNotFoundError:
+        raise SpiceDataError(f"{path}: file is missing") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        key, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or key not in KEYS | OPTIONAL:
+            raise SpiceDataError(f"{path}:{number}: expected one of "
+                                 f"{', '.join(sorted(KEYS | OPTIONAL))} = number")
+        if key in values:
+            raise SpiceDataError(f"{path}:{number}: {key} given twice")
+        values[key] = parse_number(text, f"{path}:{number}")
+    missing = KEYS - set(values)
+    if missing:
+        raise SpiceDataError(f"{path}: no {', '.join(sorted(missing))}")
+    return values
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(
+        description="Settling times of the rising and falling steps in settle.txt "
+                    "and settle.par in $SIGNOFF_DIR.",
+        epilog=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.parse_args(argv)
+
+    folder = run_folder()
+    parameters = read_parameters(folder / "settle.par")
+    time, vectors = read_wrdata(folder / "settle.txt", names=["v(out)"], scale_name="time")
+    out = vectors["v(out)"]
+    if out.dtype.kind == "c":
+        raise ValueError("v(out) is complex, settle.txt must come from a transient run")
+
+    rise, fall = parameters["rise_edge"], parameters["fall_edge"]
+    window = parameters["window"]
+    hold = parameters.get("hold", window)
+    if not time[0] < rise < fall < time[-1]:
+        raise ValueError(f"edges at {rise:.4g} and {fall:.4g} s do not lie in order "
+                         f"inside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    # STEP DIRECTIONS
+    low_before = window_mean(time, out, max(time[0], rise - window), rise)
+    high = window_mean(time, out, fall - window, fall)
+    low = window_mean(time, out, time[-1] - window, time[-1])
+    if not (high > low_before and high > low):
+        raise ValueError(f"output goes {low_before:.4g} -> {high:.4g} -> {low:.4g} V, "
+                         "the step at rise_edge does not rise and fall back")
+
+    common = dict(tolerance=parameters["tolerance"], window=window, hold=hold)
+    rising = settling_time(time, out, rise, end=fall, **common)
+    falling = settling_time(time, out, fall, **common)
+    figures = [("ts_rise_ns", rising * 1e9), ("ts_fall_ns", falling * 1e9),
+               ("ts_ns", max(rising, falling) * 1e9)]
+    comments = [f"final values {high:.6g} V after the rise, {low:.6g} V after the fall"]
+    return figures, comments
+
+
+if __name__ == "__main__":
+    sys.exit(run(main))

@@ -1,0 +1,109 @@
+.subckt bias vdd vss sgnd en enb vbp vbpc vbn vbnc
+
+* BETA MULTIPLIER
+* gm/ID 15 at 10 uA (22 on the 4x side). Moderate inversion gives a 60 mV difference of Vgs,
+* well clear of the pair's offset. L 4u because the 4x drains sit on vbpi and follow vdd.
+Xsingle gate gate vss vss sg13_hv_nmos w=100u l=4u ng=10
+Xquad1 vbpi gate degeneration vss sg13_hv_nmos w=100u l=4u ng=10
+Xquad2 vbpi gate degeneration vss sg13_hv_nmos w=100u l=4u ng=10
+Xquad3 vbpi gate degeneration vss sg13_hv_nmos w=100u l=4u ng=10
+Xquad4 vbpi gate degeneration vss sg13_hv_nmos w=100u l=4u ng=10
+* 6.0 kohm for Iref 10 uA at tt, 2u wide for matching and 1/f noise
+Xdegeneration degeneration vss vss rppd w=2u l=46.4u b=0
+* gm/ID 8 at 10 uA, the core's PMOS source unit
+Xmirror_left left_top vbpi vdd vdd sg13_hv_pmos w=13u l=1u ng=2
+Xmirror_right right_top vbpi vdd vdd sg13_hv_pmos w=13u l=1u ng=2
+* gm/ID 10 at 10 uA, the core's PMOS cascode unit
+Xcascode_left gate vbpc left_top vdd sg13_hv_pmos w=10u l=0.5u
+Xcascode_right vbpi vbpc right_top vdd sg13_hv_pmos w=10u l=0.5u
+
+* VBN
+* source and cascode units
+Xcopy_vbn vbn_top vbpi vdd vdd sg13_hv_pmos w=13u l=1u ng=2
+Xcascode_vbn vbn vbpc vbn_top vdd sg13_hv_pmos w=10u l=0.5u
+* gm/ID 7 at 10 uA, the core's NMOS sink unit
+Xdiode_vbn vbn vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
+
+* VBP
+* The core's PMOS sources hang on a diode of their own, fed from vbn. Each output step
+* kicks vbp through the stage-2 load's Cgd, and on vbpi that kick reached vbnc and left
+* a 0.5 mV tail with a 0.2 us time constant on the settling.
+Xdiode_vbp vbp_top vbp vdd vdd sg13_hv_pmos w=13u l=1u ng=2  $ source unit, 10 uA
+Xcascode_vbp vbp vbpc vbp_top vdd sg13_hv_pmos w=10u l=0.5u
+Xsink_vbp vbp vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
+
+* VBPC
+* 45.6 kohm drops 0.47 V at tt, the headroom left to the PMOS sources
+Xdrop_vbpc vdd vbpc_top vss rppd w=1u l=177u b=0
+* PMOS cascode unit, source 0.47 V below vdd like the core's cascodes
+Xdiode_vbpc vbpc vbpc vbpc_top vdd sg13_hv_pmos w=10u l=0.5u
+* NMOS sink unit
+Xsink_vbpc vbpc vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
+
+* VBNC
+* source and cascode units
+Xcopy_vbnc vbnc_top vbpi vdd vdd sg13_hv_pmos w=13u l=1u ng=2
+Xcascode_vbnc vbnc_raw vbpc vbnc_top vdd sg13_hv_pmos w=10u l=0.5u
+* gm/ID 14 at 10 uA, the core's NMOS cascode unit
+Xdiode_vbnc vbnc_raw vbnc_raw vbnc_lift vss sg13_hv_nmos w=5u l=0.45u
+* 40 kohm lifts the cascode sources (cn) 0.4 V above sgnd, 0.15 V over the sinks' Vdsat
+Xlift_vbnc vbnc_lift sgnd vss rppd w=1u l=155u b=0
+
+* VBNC FILTER
+* 95 kohm and 4 pF to sgnd, a pole near 0.3 MHz with the 36 kohm of the diode branch.
+* Apart from its wire, nothing on the filtered node may return to vss, because vss ripple
+* on vbnc moves cn and with it the amplifier's ground rejection.
+Xfilter1 vbnc_raw filter_mid1 vss rppd w=0.5u l=62u b=0
+Xfilter2 filter_mid1 filter_mid2 vss rppd w=0.5u l=62u b=0
+Xfilter3 filter_mid2 vbnc vss rppd w=0.5u l=62u b=0
+Xfilter_cap vbnc sgnd cap_cmim w=51.6u l=51.6u
+
+* DECOUPLING
+* 1.5 pF each
+Xdecouple_vbp vbp vdd cap_cmim w=31.6u l=31.6u
+Xdecouple_vbpc vbpc vdd cap_cmim w=31.6u l=31.6u
+Xdecouple_vbn vbn vss cap_cmim w=31.6u l=31.6u
+
+* START-UP
+* 100 um of minimum-width channel keeps the pull-up between 0.2 and 0.5 uA, the only current
+* left once the multiplier runs. The small switch sits at the bottom, so that the inner nodes
+* of the chain rest at vdd in power-down. Left floating, they stall ngspice on pd release.
+Xpullup1 pullup1 vss vdd vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup2 pullup2 vss pullup1 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup3 pullup3 vss pullup2 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup4 pullup4 vss pullup3 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup5 pullup5 vss pullup4 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup6 pullup6 vss pullup5 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup7 pullup7 vss pullup6 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup8 pullup8 vss pullup7 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup9 pullup9 vss pullup8 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup10 pullup10 vss pullup9 vdd sg13_hv_pmos w=0.3u l=10u
+Xpullup_switch kick enb pullup10 vdd sg13_hv_pmos w=0.5u l=0.4u
+* a quarter of the single device, 2.5 uA against the pull-up once the multiplier runs
+Xsense kick gate vss vss sg13_hv_nmos w=25u l=4u ng=3
+* about 0.2 mA each at full gate drive
+Xkick_vbpi vbpi kick vss vss sg13_hv_nmos w=1u l=2u
+Xkick_vbpc vbpc kick vss vss sg13_hv_nmos w=1u l=2u
+
+* POWER-DOWN
+* small switches, leakage only
+Xoff_kick kick enb vss vss sg13_hv_nmos w=1u l=0.45u
+Xoff_gate gate enb vss vss sg13_hv_nmos w=1u l=0.45u
+Xoff_vbn vbn enb vss vss sg13_hv_nmos w=1u l=0.45u
+Xoff_vbpi vbpi en vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xoff_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.4u
+Xoff_vbpc vbpc en vdd vdd sg13_hv_pmos w=1u l=0.4u
+* The switch pulls vbnc down through the filter, so that the filtered node carries no
+* device to vss.
+Xoff_vbnc vbnc_raw enb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* WIRE LOADS
+Xwire_vbp vbp vss cparasitic c=100f
+Xwire_vbpc vbpc vss cparasitic c=60f
+Xwire_vbn vbn vss cparasitic c=80f
+Xwire_vbnc vbnc vss cparasitic c=30f
+Xwire_gate gate vss cparasitic c=20f
+Xwire_vbpi vbpi vss cparasitic c=30f
+Xwire_vbnc_raw vbnc_raw vss cparasitic c=20f
+
+.ends bias

@@ -1,0 +1,7 @@
+* cesdriveamp: gain-of-4 SAR driver, top level
+.subckt cesdriveamp vdd vss sgnd inp out pd
+Xpdctl vdd vss pd en enb pdctl
+Xbias vdd vss sgnd en enb vbp vbpc vbn vbnc bias
+Xcore vdd vss inp fb out vbp vbpc vbn vbnc enb core
+Xdivider out fb sgnd en vss divider
+.ends cesdriveamp
