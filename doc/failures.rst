@@ -28,3 +28,49 @@ Loop sweep started after the dominant pole
 The loop gain has its dominant pole near 2 kHz, so a sweep from 10 kHz began at -75 degrees,
 and the phase-margin finder rightly refused a loop gain that was not positive real at its
 first point. The loop bench now sweeps from 1 Hz.
+
+Slow tail on the settling
+-------------------------
+
+With the bias block in place, the 1 V steps took 285 ns at ss_hot to settle to 0.5 mV, against
+about 110 ns of linear settling. A tail of 0.5 to 1 mV decayed with a time constant near 0.2 us.
+Each output step kicked vbp through the gate-drain capacitance of the 1365 um stage-2 load, and
+vbp was the beta multiplier's own PMOS gate, so the kick moved the copy that feeds vbnc. The
+vbnc filter then released it slowly, and cn moved the output through Cc. Holding vbp or vbnc
+with a large ideal capacitor in a copy of the bias block removed the tail, which located it.
+The core's PMOS sources now hang on a diode of their own (vbp), fed from vbn, and the multiplier
+keeps an inner line (vbpi) for the copies. Settling fell to 119 ns at ss_hot.
+
+Sinks near triode
+-----------------
+
+With cn 0.3 V above sgnd, the op bench gave the stage-1 sinks 49 mV of Vds - Vdsat at tt, below
+the 50 mV of the headroom row, because the 4 um sinks need a Vdsat of 0.24 V. The lift resistor
+under the vbnc replica went from 30 to 40 kohm, which puts cn near 0.4 V. The least margin over
+the four corners is now 97 mV (output NMOS at out 0.3 V, ss_hot).
+
+Fingers wider than the model
+----------------------------
+
+The hv model cards are valid for widths up to 10 um, and several devices had 13 to 20 um fingers
+(the 13 um PMOS source unit among them). Every device now has fingers of 10 um or less, by ng.
+
+Start-up run stalled at ff_cold
+-------------------------------
+
+The start-up bench with the 10 ns ramp stopped at ff_cold with "timestep too small" at the pd
+node, after ngspice had fallen back to a transient operating point at vdd = 0. The bench now
+starts the transient from zero with uic, which is the state a supply ramp starts from, and the
+run completes at every corner. In the bias block, a start-up chain switched at its top left
+inner nodes floating in power-down and stalled the transient on pd release. The switch now
+sits at the bottom of the chain, so the inner nodes rest at vdd.
+
+Bias targets missed at the corners
+----------------------------------
+
+The bias block bench asks for the 0.45 V kept across the PMOS sources to hold within 60 mV, and
+for 0.42 V across the stage-1 mirror. Over the corners the first spans 0.38 to 0.52 V, and the
+mirror gets 0.39 V at ss_cold, because I R of the vbpc replica rises with temperature. The
+whole-circuit op bench shows every mirror and source device at least 135 mV out of triode at
+every corner, so the circuit holds. The block bench still reports these as misses at the
+corners, and it is run at tt in the build.

@@ -1,5 +1,3 @@
-"""gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps."""
-
 import argparse
 import concurrent.futures
 import csv
@@ -89,7 +87,7 @@ def lookup(out, device, corner, length, gm_id):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps")
     parser.add_argument("--out", default="build/gmid")
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser("build")

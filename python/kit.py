@@ -1,5 +1,3 @@
-"""Running ngspice on the IHP SG13G2 models outside the sign-off tool."""
-
 import os
 import pathlib
 import subprocess

@@ -1,4 +1,3 @@
-* cesdriveamp: gain-of-4 SAR driver, top level
 .subckt cesdriveamp vdd vss sgnd inp out pd
 Xpdctl vdd vss pd en enb pdctl
 Xbias vdd vss sgnd en enb vbp vbpc vbn vbnc bias

@@ -1,4 +1,3 @@
-* core: the drawn amplifier, stage1 and stage2
 .include stage1.spice
 .include stage2.spice
 

@@ -1,4 +1,3 @@
-* stage2: NMOS common source, PMOS load, cascode compensation
 .subckt stage2 vdd vss out1 cn out vbp enb
 
 XMn out out1 vss vss sg13_hv_nmos w=300u l=0.45u ng=30 $ Vdsat under 0.25 V at 1.1 mA, ss_hot
@@ -11,7 +10,7 @@ XCc2 out cn cap_cmim w=40.8u l=40.8u $ 2.5 pF
 XC1 out1 vss cap_cmim w=36.5u l=36.5u $ 2 pF, damps the non-dominant pair
 
 * POWER-DOWN CLAMP
-XMoff out1 enb vss vss sg13_hv_nmos w=2u l=0.45u
+XMoff out1 enb vss vss sg13_hv_nmos w=2u l=0.45u $ holds out1 low in power-down, leakage only
 
 * WIRE LOADS
 Xw1 out vss cparasitic c=100f
