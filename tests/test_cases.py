@@ -1,6 +1,7 @@
 import math
 
 import make_cases
+from conftest import COMMITTED
 
 
 def tokens(line):
@@ -16,12 +17,14 @@ def same(token, other):
         return False
 
 
-def test_cases_match_their_generator(cases, tmp_path):
+def test_cases_match_their_generator(tmp_path):
     make_cases.main(tmp_path)
     written = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file())
-    assert len(written) > 20
-    for name in written:
-        committed = (cases / name).read_text().split("\n")
+    kept = [name for name in written if (COMMITTED / name).exists()]
+    assert len(kept) > 20
+    assert all(name.suffix == ".raw" for name in written if name not in kept)
+    for name in kept:
+        committed = (COMMITTED / name).read_text().split("\n")
         fresh = (tmp_path / name).read_text().split("\n")
         assert len(committed) == len(fresh), name
         for line, other in zip(committed, fresh):

@@ -11,6 +11,7 @@ import post_noise
 import post_settle
 from make_cases import (AMPLIFIER_WHITE, CORNER, DIVIDER, FAST_TAU, SLOW_TAU, SWITCH,
                         TOLERANCE, thermal)
+from conftest import ROOT
 from post import run
 from test_loopgain import two_pole_exact
 
@@ -177,8 +178,7 @@ def test_noise_bad_fails(cases, monkeypatch, capsys, case, argv):
     ("post_noise.py", "noise_negative", 1),
 ])
 def test_command_line(cases, script, case, code):
-    root = cases.parent.parent
-    done = subprocess.run([sys.executable, str(root / "python" / script)], cwd=root,
+    done = subprocess.run([sys.executable, str(ROOT / "python" / script)], cwd=ROOT,
                           env={"SIGNOFF_DIR": str(cases / case), "PATH": ""},
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == code

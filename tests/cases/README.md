@@ -1,14 +1,14 @@
 # Test cases
 
-Every file in this folder is generated, and the tests read them as fixed inputs so that they need neither ngspice nor the PDK. test_cases.py checks that the committed files still match make_cases.py.
+The data files in this folder are generated, by make_cases.py or by ngspice from the two decks in ngspice/, and the tests read them as fixed inputs. test_cases.py checks that the committed files still match make_cases.py.
 
 | Files | Generator | Content |
 |---|---|---|
 | loop_*/loop.txt | make_cases.py | wrdata loop gains: two poles (gain 1e4, poles at 1 kHz and 20 MHz), the same at half gain, the same inverted, and a dominant pole with a resonant pair (30 MHz, Q 6) |
 | settle_*/settle.txt, settle.par | make_cases.py | exponential steps 0.8 to 1.8 V and back with time constants of 13 and 9 ns in both orders, and a record whose first step falls |
-| noise_*/noise.raw | make_cases.py | ASCII raw noise densities of a gain-of-4 amplifier with a 50 ohm source, rppd divider and switch, and copies with a negative flicker term, unsquared densities, no device vectors, a missing device and a silent switch |
+| noise_*/noise.raw | make_cases.py, at test time | ASCII raw noise densities of a gain-of-4 amplifier with a 50 ohm source, rppd divider and switch, and copies with a negative flicker term, unsquared densities, no device vectors, a missing device and a silent switch |
 | garbled/*.txt | make_cases.py | a good wrdata file and damaged copies of it |
 | ngspice/probe_loop.txt, ngspice/probe_step.txt | ngspice 45 from ngspice/probe.cir | the same two-pole loop gain built from ideal sources, and the step of a 1 ns RC |
-| ngspice/noise_probe.raw | ngspice 45 from ngspice/noise_probe.cir | noise of an sg13_hv_nmos common-source stage loaded by a resistor and by an rppd in series with an sg13_hv_nmos switch, tt models at 27 C |
+| ngspice/noise_probe.raw | ngspice 45 from ngspice/noise_probe.cir, at test time | noise of an sg13_hv_nmos common-source stage loaded by a resistor and by an rppd in series with an sg13_hv_nmos switch, tt models at 27 C |
 
-To regenerate, run `python3 make_cases.py` here, and `ngspice -b probe.cir` and `ngspice -b noise_probe.cir` in ngspice/. The noise probe needs the PDK under /opt/pdk.
+The raw noise files are not committed. The tests write them into a temporary copy of this folder, by make_cases.py and by `ngspice -b noise_probe.cir` in ngspice/, so the tests need ngspice and the PDK under /opt/pdk. To regenerate the committed files, run `python3 make_cases.py` here and `ngspice -b probe.cir` in ngspice/.
