@@ -14,7 +14,7 @@ import make_cases
 
 
 @pytest.fixture(scope="session")
-def case_tree(tmp_path_factory):
+def cases(tmp_path_factory):
     # The raw noise files are written here at test time rather than committed, because the
     # project keeps no simulator output in the repository.
     tree = tmp_path_factory.mktemp("cases")
@@ -25,8 +25,3 @@ def case_tree(tmp_path_factory):
     if probe.returncode != 0 or not (tree / "ngspice" / "noise_probe.raw").exists():
         raise RuntimeError("ngspice could not run ngspice/noise_probe.cir:\n" + probe.stdout + probe.stderr)
     return tree
-
-
-@pytest.fixture
-def cases(case_tree):
-    return case_tree
