@@ -74,3 +74,10 @@ mirror gets 0.39 V at ss_cold, because I R of the vbpc replica rises with temper
 whole-circuit op bench shows every mirror and source device at least 135 mV out of triode at
 every corner, so the circuit holds. The block bench still reports these as misses at the
 corners, and it is run at tt in the build.
+
+Bias block over its current budget
+----------------------------------
+
+The first separate vbp diode carried 20 uA, and the bias block bench then read 71 uA at tt against
+its 70 uA budget. One source unit and one sink unit (10 uA) absorb the kick as well, with settling
+at 119 ns at ss_hot, and the block is back under budget.
