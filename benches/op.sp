@@ -1,5 +1,4 @@
-* cesdriveamp headroom: Vds - Vdsat of every core device at out 0.3, 1.65 and 2.5 V
-.include $ROOT/spice/cesdriveamp.spice
+* cesdriveamp headroom: Vds - Vdsat of every core device at out 0.3, 1.65 and 2.5 V, from nets
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
@@ -8,56 +7,44 @@ Vpd pd 0 0
 * INPUT LEVELS 0.075, 0.4125 and 0.625 V, each held 8 us
 Vin src 0 pwl(0 0.075 8u 0.075 8.01u 0.4125 16u 0.4125 16.01u 0.625)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+
+* TOP LEVEL
+* The blocks are placed here rather than through the top level, so that the probes of the
+* core's inner nets find the extracted core's nets too.
+Xpdctl vdd vss pd en enb pdctl
+Xbias vdd vss 0 en enb vbp vbpc vbn vbnc bias
+Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
+Xdivider out inn 0 en vss divider
 Cl out 0 10p
 
 .control
 set num_threads=1
-save @n.xdut.xcore.x1.xmsa.nsg13_hv_nmos[vds] @n.xdut.xcore.x1.xmsa.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.x1.xmsb.nsg13_hv_nmos[vds] @n.xdut.xcore.x1.xmsb.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.x1.xmca.nsg13_hv_nmos[vds] @n.xdut.xcore.x1.xmca.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.x1.xmcb.nsg13_hv_nmos[vds] @n.xdut.xcore.x1.xmcb.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.x2.xmn.nsg13_hv_nmos[vds] @n.xdut.xcore.x2.xmn.nsg13_hv_nmos[vdss]
-save @n.xdut.xcore.x1.xmt.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmt.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xmtc.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmtc.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xma.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xma.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xmb.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmb.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xmma.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmma.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xmmb.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmmb.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xmpa.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmpa.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x1.xmpb.nsg13_hv_pmos[vds] @n.xdut.xcore.x1.xmpb.nsg13_hv_pmos[vdss]
-save @n.xdut.xcore.x2.xml.nsg13_hv_pmos[vds] @n.xdut.xcore.x2.xml.nsg13_hv_pmos[vdss]
-save v(out)
+save v(vdd) v(inp) v(inn) v(out) v(vbp) v(vbpc) v(vbn) v(vbnc)
+save v(xcore.out1) v(xcore.cn) v(xcore.x1.cnd) v(xcore.x1.tail) v(xcore.x1.tailc)
+save v(xcore.x1.mg) v(xcore.x1.da) v(xcore.x1.db) v(xcore.x1.sa) v(xcore.x1.sb)
 tran 5n 24u 0 20n
 
-* MARGINS in mV, named after the devices
-let msa = (@n.xdut.xcore.x1.xmsa.nsg13_hv_nmos[vds] - @n.xdut.xcore.x1.xmsa.nsg13_hv_nmos[vdss])*1e3
-let msb = (@n.xdut.xcore.x1.xmsb.nsg13_hv_nmos[vds] - @n.xdut.xcore.x1.xmsb.nsg13_hv_nmos[vdss])*1e3
-let mca = (@n.xdut.xcore.x1.xmca.nsg13_hv_nmos[vds] - @n.xdut.xcore.x1.xmca.nsg13_hv_nmos[vdss])*1e3
-let mcb = (@n.xdut.xcore.x1.xmcb.nsg13_hv_nmos[vds] - @n.xdut.xcore.x1.xmcb.nsg13_hv_nmos[vdss])*1e3
-let mn = (@n.xdut.xcore.x2.xmn.nsg13_hv_nmos[vds] - @n.xdut.xcore.x2.xmn.nsg13_hv_nmos[vdss])*1e3
-let mt = (@n.xdut.xcore.x1.xmt.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmt.nsg13_hv_pmos[vdss])*1e3
-let mtc = (@n.xdut.xcore.x1.xmtc.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmtc.nsg13_hv_pmos[vdss])*1e3
-let ma = (@n.xdut.xcore.x1.xma.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xma.nsg13_hv_pmos[vdss])*1e3
-let mb = (@n.xdut.xcore.x1.xmb.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmb.nsg13_hv_pmos[vdss])*1e3
-let mma = (@n.xdut.xcore.x1.xmma.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmma.nsg13_hv_pmos[vdss])*1e3
-let mmb = (@n.xdut.xcore.x1.xmmb.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmmb.nsg13_hv_pmos[vdss])*1e3
-let mpa = (@n.xdut.xcore.x1.xmpa.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmpa.nsg13_hv_pmos[vdss])*1e3
-let mpb = (@n.xdut.xcore.x1.xmpb.nsg13_hv_pmos[vds] - @n.xdut.xcore.x1.xmpb.nsg13_hv_pmos[vdss])*1e3
-let ml = (@n.xdut.xcore.x2.xml.nsg13_hv_pmos[vds] - @n.xdut.xcore.x2.xml.nsg13_hv_pmos[vdss])*1e3
-
-let worst = 1e6
-foreach at 7.9u 15.9u 23.9u
-  meas tran vout find v(out) at=$at
-  echo "* out $&vout V"
-  foreach d msa msb mca mcb mn mt mtc ma mb mma mmb mpa mpb ml
-    meas tran m find $d at=$at
-    echo "* $d $&m mV"
-    if m < worst
-      let worst = m
-    end
-  end
-end
-echo "margin_mv = $&worst"
+* NETS for python/post_op.py
+let out1 = v(xcore.out1)
+let cn = v(xcore.cn)
+let cnd = v(xcore.x1.cnd)
+let tail = v(xcore.x1.tail)
+let tailc = v(xcore.x1.tailc)
+let mg = v(xcore.x1.mg)
+let da = v(xcore.x1.da)
+let db = v(xcore.x1.db)
+let sa = v(xcore.x1.sa)
+let sb = v(xcore.x1.sb)
+let vdd = v(vdd)
+let inp = v(inp)
+let inn = v(inn)
+let out = v(out)
+let vbp = v(vbp)
+let vbpc = v(vbpc)
+let vbn = v(vbn)
+let vbnc = v(vbnc)
+set wr_singlescale
+set wr_vecnames
+wrdata op.txt vdd inp inn out vbp vbpc vbn vbnc out1 cn cnd tail tailc mg da db sa sb
 .endc
 .end

@@ -28,6 +28,8 @@ if abs(outstart - 1.8) < 0.05
   echo "fall_edge = 2e-6" >> settle.par
   echo "window = 100e-9" >> settle.par
   echo "tolerance = 0.5e-3" >> settle.par
+  echo "expected_high = 2.5" >> settle.par
+  echo "expected_low = 1.8" >> settle.par
 else
   echo "start level off: out $&outstart V"
 end

@@ -25,7 +25,7 @@ Cl out 0 10p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) i(Vdd) i(Vhold)
+save v(out) v(inp) i(Vdd) i(Vhold)
 let tstop = tpd_c + 25u
 tran 5n $&tstop 0 20n uic
 
@@ -39,6 +39,14 @@ meas tran lasta when erra=0.5m cross=last to=$&tb
 let wake_ramp_us = (lasta - ta)*1e6
 if wake_ramp_us < 0
   let wake_ramp_us = 0
+end
+* A dead bias leaves a flat output that has settled at once, so the wake time
+* counts only once the output has reached four times the input.
+meas tran ina avg v(inp) from=$&tbw to=$&tb
+let missa = abs(finala - 4*ina)
+if missa > 5m
+  echo "* output $&finala V after the ramp, expected four times $&ina V"
+  let wake_ramp_us = (tb - ta)*1e6
 end
 
 * power-down currents with out at 2.5 V
@@ -56,6 +64,12 @@ meas tran finalb avg v(out) from=$&tew to=$&tstop
 let errb = abs(v(out) - finalb)
 meas tran lastb when errb=0.5m cross=last from=$&tr to=$&tstop
 let wake_pd_us = (lastb - tr)*1e6
+meas tran inb avg v(inp) from=$&tew to=$&tstop
+let missb = abs(finalb - 4*inb)
+if missb > 5m
+  echo "* output $&finalb V after the pd release, expected four times $&inb V"
+  let wake_pd_us = (tstop - tr)*1e6
+end
 
 let wake_us = wake_ramp_us
 if wake_pd_us > wake_us

@@ -15,6 +15,11 @@ CORNERS = {
 }
 
 
+def header_for(process, temp):
+    """Transistor model and temperature lines, which is all a device sweep needs."""
+    return "\n".join([f".lib {MODELS}/cornerMOShv.lib mos_{process}", f".temp {temp}"])
+
+
 def header(corner):
     """Model and temperature lines for one corner."""
     c = CORNERS[corner]

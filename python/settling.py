@@ -88,3 +88,41 @@ def settling_time(time, value, edge, tolerance, final=None, window=None,
             f"output settles at {settled:.4g} s but the step ends at {end:.4g} s, "
             f"before a hold of {hold:.3g} s")
     return float(settled - edge)
+
+
+def tail(time, value, edge, final, end=None, floor=25e-6, min_points=5):
+    """Time constant and size of the slow tail that follows a step.
+
+    The tail is the stretch after the error's last change of sign, from its
+    largest point to where it sinks under floor (the solver's resolution).
+    A pole-zero doublet shows there as a small exponential much slower than
+    the main settling. Returns (tau, error at the start of the fit, start
+    time after the edge).
+    """
+    time, value = _check(time, value)
+    if end is not None:
+        time, value = time[time <= end], value[time <= end]
+    after = time > edge
+    t, error = time[after] - edge, value[after] - final
+    if floor <= 0:
+        raise ValueError("floor must be positive")
+
+    # FIT STRETCH
+    above = np.flatnonzero(np.abs(error) > floor)
+    if len(above) == 0:
+        raise ValueError(f"error never exceeds {floor:.3g}, no step is seen")
+    last = int(above[-1])
+    flips = np.flatnonzero(np.sign(error[:last]) != np.sign(error[1:last + 1]))
+    start = int(flips[-1]) + 1 if len(flips) else 0
+    start += int(np.argmax(np.abs(error[start:last + 1])))
+    if start == last and last > 0:
+        raise ValueError("the tail does not decay, its largest point is its last")
+    if last - start + 1 < min_points:
+        raise ValueError(f"{last - start + 1} points in the tail above {floor:.3g}, "
+                         f"at least {min_points} are needed")
+
+    # LOG-LINEAR FIT
+    slope, _ = np.polyfit(t[start:last + 1], np.log(np.abs(error[start:last + 1])), 1)
+    if slope >= 0:
+        raise ValueError("the tail does not decay")
+    return float(-1 / slope), float(error[start]), float(t[start])

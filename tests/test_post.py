@@ -103,6 +103,28 @@ def test_settle_worst_of_both(cases, monkeypatch, capsys, case, rise, fall):
     assert figures["ts_fall_ns"] == pytest.approx(fall * steps * 1e9, abs=0.05)
     assert figures["ts_ns"] == max(figures["ts_rise_ns"], figures["ts_fall_ns"])
     assert figures["ts_ns"] == pytest.approx(SLOW_TAU * steps * 1e9, abs=0.05)
+    assert figures["tail_rise_ns"] == pytest.approx(rise * 1e9, rel=1e-3)
+    assert figures["tail_fall_ns"] == pytest.approx(fall * 1e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels, rise, fall", [
+    ("expected_high = 1.8\nexpected_low = 0.8\n", False, False),
+    ("expected_high = 1.81\nexpected_low = 0.8\n", True, False),
+    ("expected_high = 1.8\nexpected_low = 0.79\n", False, True),
+    ("expected_high = 1.8\n", False, False),
+])
+def test_settle_level_missed_takes_whole_step(cases, monkeypatch, capsys, tmp_path,
+                                              levels, rise, fall):
+    shutil.copy(cases / "settle_slow_rise" / "settle.txt", tmp_path)
+    par = (cases / "settle_slow_rise" / "settle.par").read_text()
+    (tmp_path / "settle.par").write_text(par + levels)
+    code, figures, _ = call("settle", tmp_path, monkeypatch, capsys)
+    _, good, _ = call("settle", cases / "settle_slow_rise", monkeypatch, capsys)
+    assert code == 0
+    # the record's steps: rise at 100 ns, fall at 600 ns, end at 1100 ns
+    assert figures["ts_rise_ns"] == pytest.approx(500 if rise else good["ts_rise_ns"])
+    assert figures["ts_fall_ns"] == pytest.approx(500 if fall else good["ts_fall_ns"])
+    assert figures["ts_ns"] == max(figures["ts_rise_ns"], figures["ts_fall_ns"])
 
 
 def test_settle_swapped_edges_fail(cases, monkeypatch, capsys):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from settling import settling_time, window_mean
+from settling import settling_time, tail, window_mean
 
 EDGE = 100e-9
 TAU = 13e-9
@@ -128,3 +128,47 @@ def test_garbled_input_fails(change):
         window = None
     with pytest.raises(ValueError):
         settling_time(time, value, EDGE, tolerance, window=window)
+
+
+# SLOW TAIL
+
+def doublet(main=13e-9, slow=100e-9, size=1e-3, stop=1.5e-6):
+    """A 1 V rise whose main exponential leaves a small slow tail of the other sign."""
+    time = np.concatenate(([0.0], np.linspace(EDGE, stop, 30000)))
+    after = np.clip(time - EDGE, 0, None)
+    value = 1.0 - (1.0 + size) * np.exp(-after / main) + size * np.exp(-after / slow)
+    return time, value
+
+
+@pytest.mark.parametrize("slow", [60e-9, 100e-9, 200e-9])
+def test_tail_of_doublet(slow):
+    tau, size, start = tail(*doublet(slow=slow), EDGE, 1.0, floor=1e-6)
+    assert tau == pytest.approx(slow, rel=0.02)
+    assert 0 < size < 1e-3 and start > 0
+
+
+def test_tail_sign_and_size_follow_the_doublet():
+    _, up, _ = tail(*doublet(size=1e-3), EDGE, 1.0, floor=1e-6)
+    _, down, _ = tail(*doublet(size=-1e-3), EDGE, 1.0, floor=1e-6)
+    _, half, _ = tail(*doublet(size=0.5e-3), EDGE, 1.0, floor=1e-6)
+    assert up > 0 > down
+    assert half == pytest.approx(up / 2, rel=0.1)
+
+
+def test_tail_of_plain_exponential_is_its_time_constant():
+    tau, size, start = tail(*record(), EDGE, 1.8, floor=25e-6)
+    assert tau == pytest.approx(TAU, rel=1e-3)
+    assert size == pytest.approx(-1.0, rel=1e-3) and start < 1e-11
+
+
+@pytest.mark.parametrize("floor", [0.0, 2.0])
+def test_tail_bad_floor_fails(floor):
+    with pytest.raises(ValueError):
+        tail(*record(), EDGE, 1.8, floor=floor)
+
+
+def test_tail_that_grows_fails():
+    time = np.linspace(0, 500e-9, 500)
+    value = 1.0 + 1e-3 * np.exp((time - EDGE) / 100e-9) * (time > EDGE)
+    with pytest.raises(ValueError, match="decay"):
+        tail(time, value, EDGE, 1.0, floor=1e-6)
