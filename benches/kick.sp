@@ -1,5 +1,4 @@
 * cesdriveamp kick: the precharged 10 pF sampling capacitor connected to out through a kit switch
-.include $ROOT/spice/cesdriveamp.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -8,7 +7,14 @@ Vpd pd 0 0
 * INPUT: out 2.5 V for the first kick, 0.3 V for the second
 Vin src 0 pwl(0 0.625 7u 0.625 7.01u 0.075)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+
+* TOP LEVEL
+* The blocks are placed here so that the probes of cn, cnd and tail find the extracted core's
+* nets too.
+Xpdctl vdd vss pd en enb pdctl
+Xbias vdd vss 0 en enb vbp vbpc vbn vbnc bias
+Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
+Xdivider out inn 0 en vss divider
 
 * SAMPLING CAPACITOR, precharged to 0.3 V, then to 2.5 V
 Vpre pre 0 pwl(0 0.3 7u 0.3 7.01u 2.5)
@@ -23,43 +29,68 @@ XMsp out gateb samp vdd sg13_hv_pmos w=80u l=0.4u ng=8
 Vgate gate 0 pwl(0 0 5.01u 0 5.011u {vdd} 7u {vdd} 7.001u 0 12.01u 0 12.011u {vdd})
 Vgateb gateb 0 pwl(0 {vdd} 5.01u {vdd} 5.011u 0 7u 0 7.001u {vdd} 12.01u {vdd} 12.011u 0)
 
+* FORWARD BIAS AT THE FOLDING NODES
+* The pair's P+ drains sit in its well on tail, the sinks' N+ drains and the cascodes' N+
+* sources on the substrate at vss.
+Bpair fpair 0 v = max(v(xcore.cn) - v(xcore.x1.tail), v(xcore.x1.cnd) - v(xcore.x1.tail))
+Bsub fsub 0 v = max(-v(xcore.cn), -v(xcore.x1.cnd))
+
+* JUNCTION REPLICAS
+* Copies of one device of each kind outside the circuit, with the kit's own junction areas.
+* The driven terminal also drives the gate, so the channel stays off and only the junction
+* conducts. Their currents are what the circuit's junctions carry at the same forward bias.
+Epair npair 0 fpair 0 1
+XRpair npair npair 0 0 sg13_hv_pmos w=800u l=1u ng=80
+Esub nsub 0 fsub 0 -1
+XRsink nsub nsub 0 0 sg13_hv_nmos w=400u l=4u ng=40
+XRcasc 0 nsub nsub 0 sg13_hv_nmos w=100u l=0.45u ng=10
+
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-12
 .control
 set num_threads=1
-save v(out) v(xdut.xcore.cn)
-save @n.xdut.xcore.x1.xmsa.nsg13_hv_nmos[ijd] @n.xdut.xcore.x1.xma.nsg13_hv_pmos[ijd] @n.xdut.xcore.x1.xmca.nsg13_hv_nmos[ijs]
+save v(out) v(inp) v(fpair) v(fsub)
+save @n.xrpair.nsg13_hv_pmos[ijd] @n.xrsink.nsg13_hv_nmos[ijd] @n.xrcasc.nsg13_hv_nmos[ijs]
 tran 0.5n 14u 0 1n
 
-* JUNCTIONS AT cn
-let jsink = abs(@n.xdut.xcore.x1.xmsa.nsg13_hv_nmos[ijd])*1e6
-let jpair = abs(@n.xdut.xcore.x1.xma.nsg13_hv_pmos[ijd])*1e6
-let jcasc = abs(@n.xdut.xcore.x1.xmca.nsg13_hv_nmos[ijs])*1e6
-meas tran jsink_ua max jsink from=4.9u
+* FORWARD BIAS AND JUNCTION CURRENT
+meas tran pair_forward_v max v(fpair) from=4.9u
+meas tran sub_forward_v max v(fsub) from=4.9u
+let forward_v = max(pair_forward_v, sub_forward_v)
+let jpair = abs(@n.xrpair.nsg13_hv_pmos[ijd])*1e6
+let jsink = abs(@n.xrsink.nsg13_hv_nmos[ijd])*1e6
+let jcasc = abs(@n.xrcasc.nsg13_hv_nmos[ijs])*1e6
 meas tran jpair_ua max jpair from=4.9u
+meas tran jsink_ua max jsink from=4.9u
 meas tran jcasc_ua max jcasc from=4.9u
-let junction_ua = jsink_ua
-if jpair_ua > junction_ua
-  let junction_ua = jpair_ua
-end
-if jcasc_ua > junction_ua
-  let junction_ua = jcasc_ua
-end
-meas tran cn_min_v min v(xdut.xcore.cn) from=4.9u
-meas tran cn_max_v max v(xdut.xcore.cn) from=4.9u
+let junction_ua = max(jpair_ua, jsink_ua + jcasc_ua)
 
 * RECOVERY to 0.5 mV of the settled output
+* An output that missed four times the input has not recovered, and gets the whole window.
 meas tran finalh avg v(out) from=6.5u to=7u
+meas tran inh avg v(inp) from=6.5u to=7u
 let errh = abs(v(out) - finalh)
 meas tran lasth when errh=0.5m cross=last from=5.01u to=7u
 meas tran finall avg v(out) from=13.5u to=14u
+meas tran inl avg v(inp) from=13.5u to=14u
 let errl = abs(v(out) - finall)
 meas tran lastl when errl=0.5m cross=last from=12.01u to=14u
 let recover_high_ns = (lasth - 5.01u)*1e9
 let recover_low_ns = (lastl - 12.01u)*1e9
-let recover_ns = recover_high_ns
-if recover_low_ns > recover_ns
-  let recover_ns = recover_low_ns
+if abs(finalh - 4*inh) > 5m
+  echo "* output at $&finalh V after the first kick, expected four times $&inh V"
+  let recover_high_ns = (7u - 5.01u)*1e9
 end
+if abs(finall - 4*inl) > 5m
+  echo "* output at $&finall V after the second kick, expected four times $&inl V"
+  let recover_low_ns = (14u - 12.01u)*1e9
+end
+let recover_ns = max(recover_high_ns, recover_low_ns)
+echo "pair_forward_v = $&pair_forward_v"
+echo "sub_forward_v = $&sub_forward_v"
+echo "forward_v = $&forward_v"
+echo "jpair_ua = $&jpair_ua"
+echo "jsink_ua = $&jsink_ua"
+echo "jcasc_ua = $&jcasc_ua"
 echo "junction_ua = $&junction_ua"
 echo "recover_high_ns = $&recover_high_ns"
 echo "recover_low_ns = $&recover_low_ns"
