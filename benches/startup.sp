@@ -12,6 +12,9 @@ Vss vss 0 0
 * POWER-DOWN from tpd to tpd + 8.5 us, out held at 2.5 V meanwhile
 Vpd pdsrc 0 pwl(0 0 {tpd} 0 {tpd + 10n} {vdd} {tpd + 8.5u} {vdd} {tpd + 8.51u} 0)
 Rpd pdsrc pd 1k
+* The pin's capacitance. Without it the pd node has only gate charge behind 1 kohm, and
+* with the bias dead at ff_cold the time step collapsed on it.
+Cpd pd 0 1p
 Vctl ctl 0 pwl(0 0 {tpd + 2u} 0 {tpd + 2.01u} 1 {tpd + 8u} 1 {tpd + 8.01u} 0)
 Shold out hold ctl 0 swhold
 Vhold hold 0 2.5

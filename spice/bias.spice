@@ -66,19 +66,12 @@ Xdecouple_vbn vbn vss cap_cmim w=31.6u l=31.6u
 
 * START-UP
 * 100 um of minimum-width channel keeps the pull-up between 0.2 and 0.5 uA, the only current
-* left once the multiplier runs. The small switch sits at the bottom, so that the inner nodes
-* of the chain rest at vdd in power-down. Left floating, they stall ngspice on pd release.
-Xpullup1 pullup1 vss vdd vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup2 pullup2 vss pullup1 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup3 pullup3 vss pullup2 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup4 pullup4 vss pullup3 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup5 pullup5 vss pullup4 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup6 pullup6 vss pullup5 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup7 pullup7 vss pullup6 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup8 pullup8 vss pullup7 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup9 pullup9 vss pullup8 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup10 pullup10 vss pullup9 vdd sg13_hv_pmos w=0.3u l=10u
-Xpullup_switch kick enb pullup10 vdd sg13_hv_pmos w=0.5u l=0.4u
+* left once the multiplier runs. It is one long device, not a chain of ten: the chain's inner
+* nodes swung to -4.8 V on a 10 ns supply ramp (a quasi-static charge artefact of the long
+* channels) and stalled ngspice. The small switch sits at the bottom, so that the pull-up's
+* drain rests at vdd in power-down.
+Xpullup pullup vss vdd vdd sg13_hv_pmos w=0.3u l=100u
+Xpullup_switch kick enb pullup vdd sg13_hv_pmos w=0.5u l=0.4u
 * a quarter of the single device, 2.5 uA against the pull-up once the multiplier runs
 Xsense kick gate vss vss sg13_hv_nmos w=25u l=4u ng=3
 * about 0.2 mA each at full gate drive
