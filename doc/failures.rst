@@ -81,3 +81,16 @@ Bias block over its current budget
 The first separate vbp diode carried 20 uA, and the bias block bench then read 71 uA at tt against
 its 70 uA budget. One source unit and one sink unit (10 uA) absorb the kick as well, with settling
 at 119 ns at ss_hot, and the block is back under budget.
+
+Start-up chain stalled with the kick disabled
+---------------------------------------------
+
+With the kick devices' gates tied to vss (the planted kick fault), the start-up run with the
+10 ns ramp stopped at ff_cold with "timestep too small", and with 1 pF on the pd pin the same
+happened to the intact circuit at tt. The inner nodes of the ten-device pull-up chain (0.3 um by
+10 um each) swung to -4.8 V while the supply ramped, a wave that ran down the chain over 200 ns.
+No physical path pulls those nodes below vss, so we read it as an artefact of the quasi-static
+charge model on long channels. The pull-up is now one device of 0.3 um by 100 um with the same
+current (1.753 mA supply current at tt before and after), and the start-up bench carries 1 pF of
+pin capacitance on pd. The start-up row is met at every corner and the kick fault fails it at
+every corner (``signoff run signoff/cesdriveamp.toml --only faults``).
