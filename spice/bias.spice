@@ -33,24 +33,29 @@ Xcascode_vbp vbp vbpc vbp_top vdd sg13_hv_pmos w=10u l=0.5u
 Xsink_vbp vbp vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
 
 * VBPC
-* 45.6 kohm drops 0.47 V at tt, the headroom left to the PMOS sources
-Xdrop_vbpc vdd vbpc_top vss rppd w=1u l=177u b=0
-* PMOS cascode unit, source 0.47 V below vdd like the core's cascodes
-Xdiode_vbpc vbpc vbpc vbpc_top vdd sg13_hv_pmos w=10u l=0.5u
-* NMOS sink unit
-Xsink_vbpc vbpc vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
+* The vbpc and vbnc branches run at half a unit (5 uA), so that the block stays under its
+* 70 uA budget where Iref peaks (hot, res bcs). Their resistors are twice as long.
+* 91.5 kohm drops 0.47 V at tt, the headroom left to the PMOS sources
+Xdrop_vbpc vdd vbpc_top vss rppd w=1u l=356u b=0
+* half a PMOS cascode unit, source 0.47 V below vdd like the core's cascodes
+Xdiode_vbpc vbpc vbpc vbpc_top vdd sg13_hv_pmos w=5u l=0.5u
+* half an NMOS sink unit
+Xsink_vbpc vbpc vbn vss vss sg13_hv_nmos w=6.65u l=4u
 
 * VBNC
-* source and cascode units
-Xcopy_vbnc vbnc_top vbpi vdd vdd sg13_hv_pmos w=13u l=1u ng=2
-Xcascode_vbnc vbnc_raw vbpc vbnc_top vdd sg13_hv_pmos w=10u l=0.5u
-* gm/ID 14 at 10 uA, the core's NMOS cascode unit
+* half source and cascode units
+Xcopy_vbnc vbnc_top vbpi vdd vdd sg13_hv_pmos w=6.5u l=1u
+Xcascode_vbnc vbnc_raw vbpc vbnc_top vdd sg13_hv_pmos w=5u l=0.5u
+* gm/ID 18 at 5 uA, half the current density of the core's NMOS cascodes. A 2.5 um
+* device at their density spread cn 17 mV wider from -40 to 85 C.
 Xdiode_vbnc vbnc_raw vbnc_raw vbnc_lift vss sg13_hv_nmos w=5u l=0.45u
-* 40 kohm lifts the cascode sources (cn) 0.4 V above sgnd, 0.15 V over the sinks' Vdsat
-Xlift_vbnc vbnc_lift sgnd vss rppd w=1u l=155u b=0
+* 79 kohm puts the cascode sources (cn) 0.35 V above sgnd at tt, 0.12 V over the sinks' Vdsat. Higher,
+* the pair and the NMOS cascode run out of Vds when hot with fast NMOS at 3.0 V
+Xlift_vbnc vbnc_lift sgnd vss rppd w=1u l=310u b=0
 
 * VBNC FILTER
-* 95 kohm and 4 pF to sgnd, a pole near 0.3 MHz with the 36 kohm of the diode branch.
+* 95 kohm and 4 pF to sgnd, a pole near 0.4 MHz, and near 0.2 MHz with the 113 kohm of
+* the diode branch behind it.
 * Apart from its wire, nothing on the filtered node may return to vss, because vss ripple
 * on vbnc moves cn and with it the amplifier's ground rejection.
 Xfilter1 vbnc_raw filter_mid1 vss rppd w=0.5u l=62u b=0

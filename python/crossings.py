@@ -1,0 +1,517 @@
+import argparse
+import concurrent.futures
+import csv
+import dataclasses
+import datetime
+import io
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+import gmid
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings.toml"
+OUT = pathlib.Path("build/crossings")
+DOC = pathlib.Path("doc/crossings.rst")
+WHOLE = ["function", "op", "loop", "startup"]
+MOST_JOBS = 3
+
+# BLOCK FIGURES
+# printed names, heading, and how repeated values reduce (None: printed once)
+BLOCKS = {
+    "bias": [
+        (["wake_us"], "Iref wake (us)", max),
+        (["iref_ua"], "Iref (uA)", None),
+        (["block_ua"], "block current (uA)", None),
+        (["source_headroom"], "source headroom (V)", None),
+        (["mirror_headroom"], "mirror headroom (V)", None),
+        (["down_ua"], "power-down current (uA)", None),
+    ],
+    "divider": [
+        (["ratio_error_pct"], "ratio error (%)", max),
+        (["ron_ohm"], "switch Ron (ohm)", max),
+        (["thermal_nv"], "thermal noise (nV/rtHz)", max),
+        (["leakage_na"], "off leakage (nA)", None),
+    ],
+    "pdctl": [
+        (["threshold_rise_v"], "rising threshold (V)", None),
+        (["threshold_fall_v"], "falling threshold (V)", None),
+        (["hysteresis_v"], "hysteresis (V)", None),
+        (["en_rise_ns", "en_fall_ns", "enb_rise_ns", "enb_fall_ns"], "slowest edge (ns)", max),
+        (["powerdown_ua", "running_ua"], "static current (uA)", max),
+    ],
+}
+
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+SOURCE_LINE = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
+PRINTED = re.compile(r"^(\w+) = (.*)$")
+MISS_LINE = re.compile(r"^MISS: (.*)$")
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|"
+                     r"source stepping failed|no convergence", re.I)
+
+
+@dataclasses.dataclass
+class Run:
+    corner: str
+    bench: str
+    at: str = ""
+    values: dict = dataclasses.field(default_factory=dict)
+    missed: list = dataclasses.field(default_factory=list)
+    problem: str = ""
+    source: str = ""
+    least: str = ""
+
+    @property
+    def folder(self):
+        name = self.bench + (f"_{self.at.replace('=', '_')}" if self.at else "")
+        return OUT / self.corner / name
+
+    @property
+    def deck(self):
+        return f"block_{self.bench}" if self.bench in BLOCKS else self.bench
+
+    def fail(self, reason):
+        self.problem = self.problem or reason
+
+
+# CONFIGURATION
+
+def load(path):
+    """Tables of a configuration, each included file ahead of the file that includes it."""
+    with open(ROOT / path, "rb") as handle:
+        table = tomllib.load(handle)
+    include = table.get("include", [])
+    tables = []
+    for name in [include] if isinstance(include, str) else include:
+        tables += load(name)
+    return tables + [table]
+
+
+def whole_rows(tables):
+    """Binding rows of the whole-circuit benches that hold at every corner."""
+    rows = [row for table in tables for row in table.get("spec", [])
+            if row["figure"].split(".")[0] in WHOLE
+            and not (row.get("stretch") or "corners" in row or "samples" in row)]
+    return sorted(rows, key=lambda row: WHOLE.index(row["figure"].split(".")[0]))
+
+
+def sweeps(rows):
+    """Each bench's `at` values as --at arguments."""
+    found = {bench: [""] for bench in WHOLE}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        for name, values in row.get("at", {}).items():
+            values = values if isinstance(values, list) else [values]
+            sweep = [f"{name}={value}" for value in values]
+            if found[bench] not in ([""], sweep):
+                raise ValueError(f"rows on {bench} sweep different values")
+            found[bench] = sweep
+    return found
+
+
+def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = [f"at least {row['min']:g}{unit}"] if "min" in row else []
+    parts += [f"at most {row['max']:g}{unit}"] if "max" in row else []
+    return ", ".join(parts)
+
+
+# RESULT PARSERS
+
+def number_or_none(text):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_stdout(run, stdout, stderr=""):
+    """Row verdicts of one `signoff sim` run, with every line accounted for."""
+    verdicts = {}
+    bench_line = re.compile(rf"^{re.escape(run.deck)} {re.escape(run.corner)}\b[^:]*: (.*)$")
+    for line in stdout.splitlines():
+        if not line.strip():
+            continue
+        row, source, bench = ROW_LINE.match(line), SOURCE_LINE.match(line), bench_line.match(line)
+        if row:
+            verdicts[row.group(1)] = (row.group(2), row.group(3))
+        elif source:
+            run.source = source.group(1)
+        elif bench:
+            if ABORTED.search(bench.group(1)):
+                run.fail(f"did not converge: {bench.group(1)}")
+        else:
+            run.fail(f"unparsed line: {line.strip()}")
+    for line in stderr.splitlines():
+        if line.strip():
+            run.fail(f"unparsed line on stderr: {line.strip()}")
+    return verdicts
+
+
+def read_whole(run, rows, stdout, stderr, values_csv, returncode):
+    """Figures and misses of a whole-circuit run from the tool's output and values.csv."""
+    verdicts = read_stdout(run, stdout, stderr)
+    if returncode != 0 and all(status.startswith("met") for status, _ in verdicts.values()):
+        run.fail(f"signoff exit {returncode} with no row missed")
+    figures = {}
+    for line in csv.DictReader(io.StringIO(values_csv)):
+        value = number_or_none(line.get("value"))
+        if value is None:
+            run.fail(f"unparsed line in values.csv: {line}")
+            continue
+        if (line["where"] or "").split(" ")[0] == run.corner:
+            figures.setdefault(line["row"], []).append(value)
+
+    for row in rows:
+        if row["figure"].split(".")[0] != run.bench:
+            continue
+        name = row["name"]
+        status, text = verdicts.get(name, ("absent", "the tool printed no verdict"))
+        if not status.startswith(("met", "missed")):
+            run.fail(f"{name} {status}: {text}")
+        elif len(figures.get(name, [])) != 1:
+            run.fail(f"{name}: {len(figures.get(name, []))} values in values.csv, expected 1")
+        else:
+            run.values[name] = figures[name]
+            if status.startswith("missed"):
+                run.missed.append(name)
+
+
+def read_block(run, stdout, stderr, log, returncode):
+    """Figures and MISS lines of a block testbench from its ngspice log."""
+    read_stdout(run, stdout, stderr)
+    aborted = ABORTED.search(log)
+    if aborted:
+        run.fail(f"did not converge: {aborted.group(0)}")
+    failures = None
+    wanted = {name for names, _, _ in BLOCKS[run.bench] for name in names}
+    for line in log.splitlines():
+        miss, printed = MISS_LINE.match(line), PRINTED.match(line)
+        if miss:
+            run.missed.append(miss.group(1).strip())
+        elif printed and printed.group(1) == "failures":
+            if not printed.group(2).strip().isdigit():
+                run.fail(f"unparsed line: {line.strip()}")
+            else:
+                failures = int(printed.group(2))
+        elif printed and printed.group(1) in wanted:
+            value = number_or_none(printed.group(2))
+            if value is None:
+                run.fail(f"unparsed line: {line.strip()}")
+            else:
+                run.values.setdefault(printed.group(1), []).append(value)
+
+    # The testbenches quit 1 on a miss of their own, so only a missing count or one that
+    # disagrees with the MISS lines or the exit code is a failure.
+    if failures is None:
+        run.fail(f"no failure count in the log (exit {returncode})")
+    elif failures != len(run.missed) or (returncode == 0) != (failures == 0):
+        run.fail(f"{failures} failures, {len(run.missed)} MISS lines and exit {returncode} "
+                 "disagree")
+    for names, _, reduce in BLOCKS[run.bench]:
+        values = [value for name in names for value in run.values.get(name, [])]
+        if len(values) < len(names):
+            run.fail(f"no figure for {' or '.join(names)}")
+        elif len(values) > len(names) and reduce is None:
+            run.fail(f"{names[0]} printed {len(values)} times")
+
+
+def least_margin(post_log):
+    """Device and output level of the least Vds - Vdsat in the op bench's comment lines."""
+    level, least = None, None
+    for line in post_log.splitlines():
+        out = re.match(r"^\* out (\S+) V$", line)
+        device = re.match(r"^\* (\w+)\s+vds .* margin\s+(\S+) mV$", line)
+        if out:
+            level = float(out.group(1))
+        elif device and level is not None:
+            margin = float(device.group(2))
+            if least is None or margin < least[0]:
+                least = (margin, device.group(1), level)
+    return f"{least[1]} at out {least[2]:.2f} V" if least else ""
+
+
+# RUNS
+
+def simulate(run, rows):
+    folder = ROOT / run.folder
+    command = ["signoff", "sim", CONFIG, run.deck, "--corner", run.corner, "-j", "1",
+               "--out", str(run.folder)] + (["--at", run.at] if run.at else [])
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+
+    if run.bench in BLOCKS:
+        logs = list(folder.glob(f"spec/{run.deck}/*/run.log"))
+        log = logs[0].read_text(errors="replace") if len(logs) == 1 else ""
+        read_block(run, result.stdout, result.stderr, log, result.returncode)
+        return
+
+    # ngspice can stop a transient and still leave numbers behind, so every log is searched
+    for log in sorted(folder.glob("spec/*/*/run.log")):
+        aborted = ABORTED.search(log.read_text(errors="replace"))
+        if aborted:
+            run.fail(f"did not converge: {aborted.group(0)} in {log.relative_to(ROOT)}")
+    values = folder / "spec" / "values.csv"
+    read_whole(run, rows, result.stdout, result.stderr,
+               values.read_text() if values.exists() else "", result.returncode)
+    posts = list(folder.glob("spec/op/*/post.log"))
+    if run.bench == "op" and len(posts) == 1:
+        run.least = least_margin(posts[0].read_text())
+
+
+def build_tables(corners, jobs):
+    """gm/ID tables of the crossings, ahead of the op runs that read them."""
+    wanted = sorted({(corner["process"], float(corner["temp"])) for corner in corners})
+    missing = [(process, temp) for process, temp in wanted
+               if not all((gmid.TABLES / gmid.table_name(kind, process, temp)).exists()
+                          for kind in ("nmos", "pmos"))]
+    if missing:
+        gmid.build(gmid.TABLES, missing, jobs)
+
+
+def source_state():
+    """Commit, and the files the runs read that differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    status = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--",
+                             "spice", "benches", "python", "signoff/cesdriveamp.toml",
+                             "signoff/cesdriveamp.limits.toml"],
+                            cwd=ROOT, capture_output=True, text=True).stdout
+    changed = sorted(line[3:].strip() for line in status.splitlines())
+    return commit, [name for name in changed if name not in (CONFIG, "python/crossings.py")]
+
+
+# TABLE
+
+def number(value):
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.3g}"
+
+
+def list_table(headings, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [headings] + body:
+        for position, cell in enumerate(row):
+            lines.append(("   * - " if position == 0 else "     - ") + (cell or " "))
+    return lines + [""]
+
+
+def whole_cell(runs, row):
+    cells = []
+    for run in runs:
+        if run is None:
+            cells.append("**not run**")
+        elif row["name"] not in run.values:
+            cells.append("**failed**")
+        else:
+            text = number(run.values[row["name"]][0])
+            cells.append(f"**{text} miss**" if row["name"] in run.missed else text)
+    return cells[0] if len(set(cells)) == 1 else " / ".join(cells)
+
+
+def block_cell(run, names, reduce):
+    if run is None:
+        return "**not run**"
+    values = [value for name in names for value in run.values.get(name, [])]
+    if not values:
+        return "**failed**"
+    return number(reduce(values) if reduce else values[0])
+
+
+def write_table(signed, corners, rows, sweep, runs, started, seconds, jobs, state):
+    by_key = {(run.corner, run.bench, run.at): run for run in runs}
+    benches = sorted({row["figure"].split(".")[0] for row in rows}, key=WHOLE.index)
+    expected = [(corner["name"], block, "") for corner in corners for block in BLOCKS]
+    expected += [(corner["name"], bench, at) for corner in corners for bench in benches
+                 for at in sweep[bench]]
+    absent = [key for key in expected if key not in by_key]
+    failed = [run for run in runs if run.problem]
+    whole_misses = [(run, name) for run in runs if run.bench in WHOLE for name in run.missed]
+    block_misses = [run for run in runs if run.bench in BLOCKS and run.missed]
+    sources = sorted({run.source for run in runs if run.source})
+    commit, changed = state
+    built = f"commit {commit}" + (f" with uncommitted changes in {', '.join(changed)}"
+                                  if changed else "")
+    passives = {corner["name"]: f"{corner.get('res', 'typ')}, {corner.get('cap', 'typ')}"
+                for corner in corners}
+
+    text = [
+        "Crossing corners",
+        "================",
+        "",
+        "This file is generated by python/crossings.py (``make crossings``) and is not edited "
+        "by hand.",
+        "",
+        f"cesdriveamp is signed off at {len(signed)} corners ({', '.join(signed)}). The "
+        "specification's supply and temperature ranges also allow the crossings below, where "
+        "the process, the supply, the temperature and the passives meet in ways that no "
+        "sign-off corner covers. We run each block testbench and the whole circuit's function, "
+        "op, loop and startup benches once at every crossing. The runs gate nothing and are "
+        "not part of CI.",
+        "",
+    ]
+    text += list_table(
+        ["Corner", "MOS", "vdd (V)", "Temp (C)", "res, cap"],
+        [[corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]),
+          passives[corner["name"]]] for corner in corners])
+
+    text += [
+        "Runs",
+        "----",
+        "",
+        f"The runs were made on {started:%Y-%m-%d} from {built}, and took "
+        f"{seconds / 60:.1f} minutes with {jobs} simulations at once, each on one thread.",
+        "",
+        "Every run is one ``signoff sim benches/crossings.toml BENCH --corner CORNER -j 1`` "
+        "with its own folder under build/crossings/, and the tool sets the corner's models, "
+        "supply and temperature. The loop bench runs once for each of "
+        + ", ".join(sweep["loop"]) + " and the startup bench once for each of "
+        + ", ".join(sweep["startup"]) + " (``--at``).",
+        "",
+        "The tool names the netlists of each run: " + ("; ".join(sources) or "none recorded")
+        + (". Every figure here therefore comes from the schematics, with their estimated "
+           "wire loads, and none from an extracted layout."
+           if sources and all(source.startswith("Schematic") for source in sources) else "."),
+        "",
+        f"Of {len(runs)} runs, {len(runs) - len(failed)} gave their figures and {len(failed)} "
+        f"failed" + (f", and {len(absent)} were not made" if absent else "") + ". The whole "
+        f"circuit misses {len(whole_misses)} figures and the block testbenches print "
+        f"{sum(len(run.missed) for run in block_misses)} misses.",
+        "",
+        "Whole circuit",
+        "-------------",
+        "",
+        "The limits are the sign-off rows', and the tool judges each figure. Where a bench "
+        "runs at several conditions, the cell gives them in the order above, separated by "
+        "slashes, or once where they agree. A missed figure is in bold, and a run that gave "
+        "no figure reads **failed**. The reasons follow the tables.",
+        "",
+    ]
+    body = []
+    for corner in corners:
+        cells = [corner["name"]]
+        for row in rows:
+            bench = row["figure"].split(".")[0]
+            cells.append(whole_cell([by_key.get((corner["name"], bench, at))
+                                     for at in sweep[bench]], row))
+        op = by_key.get((corner["name"], "op", ""))
+        cells.append(op.least if op else "")
+        body.append(cells)
+    text += list_table(["Corner"] + [f"{row['name']} ({limit(row)})" for row in rows]
+                       + ["least headroom"], body)
+
+    text += [
+        "Blocks",
+        "------",
+        "",
+        "The limits are the testbenches' own, which print a MISS line for each. Where a "
+        "figure is printed more than once, the table gives the largest.",
+        "",
+    ]
+    for block, figures in BLOCKS.items():
+        body = []
+        for corner in corners:
+            run = by_key.get((corner["name"], block, ""))
+            cells = [corner["name"]] + [block_cell(run, names, reduce)
+                                        for names, _, reduce in figures]
+            if run is None:
+                cells.append("**not run**")
+            elif run.problem:
+                cells.append("**failed**")
+            else:
+                cells.append("**" + "; ".join(run.missed) + "**" if run.missed else "none")
+            body.append(cells)
+        text += [block, "~" * len(block), ""]
+        text += list_table(["Corner"] + [label for _, label, _ in figures] + ["Misses"], body)
+
+    text += ["Misses and failed runs", "----------------------", ""]
+    if not (whole_misses or block_misses or failed or absent):
+        text += ["Every run gave its figures, and none missed.", ""]
+    units = {row["name"]: f" {row['unit']}" if row.get("unit") else "" for row in rows}
+    limits = {row["name"]: limit(row) for row in rows}
+    for run, name in whole_misses:
+        condition = f" at {run.at}" if run.at else ""
+        text.append(f"- {run.corner}: {run.bench}{condition} gives {name} "
+                    f"{number(run.values[name][0])}{units[name]}, against {limits[name]}.")
+    for run in block_misses:
+        text.append(f"- {run.corner}: the {run.bench} testbench misses: "
+                    f"{'; '.join(run.missed)}.")
+    for run in failed:
+        condition = f" at {run.at}" if run.at else ""
+        text.append(f"- {run.corner}: the {run.bench} run{condition} failed ({run.problem}). "
+                    f"Its logs are in {run.folder}.")
+    for corner, bench, at in absent:
+        text.append(f"- {corner}: the {bench} run{f' at {at}' if at else ''} was not made.")
+    return "\n".join(text) + "\n"
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Run the block testbenches and the whole circuit's function, op, loop and "
+                    f"startup benches at the corners of {CONFIG}, and write {DOC}.")
+    parser.add_argument("--jobs", type=int, default=MOST_JOBS,
+                        help=f"simulations at once, 1 to {MOST_JOBS}")
+    options = parser.parse_args(argv)
+    if not 1 <= options.jobs <= MOST_JOBS:
+        parser.error(f"--jobs must be 1 to {MOST_JOBS}")
+    for tool in ("signoff", "ngspice", "git"):
+        if shutil.which(tool) is None:
+            raise SystemExit(f"{tool} is not on the PATH")
+
+    tables = load(CONFIG)
+    corners = tables[-1].get("corner", [])
+    if not corners:
+        raise SystemExit(f"{CONFIG} names no corners")
+    rows = whole_rows(tables)
+    sweep = sweeps(rows)
+    state = source_state()
+    runs = [Run(corner["name"], block) for corner in corners for block in BLOCKS]
+    benches = sorted({row["figure"].split(".")[0] for row in rows}, key=WHOLE.index)
+    runs += [Run(corner["name"], bench, at) for corner in corners for bench in benches
+             for at in sweep[bench]]
+
+    shutil.rmtree(ROOT / OUT, ignore_errors=True)
+    started = datetime.datetime.now()
+    clock = time.monotonic()
+    try:
+        build_tables(corners, options.jobs)
+    except Exception as error:  # the op runs then build their own tables, or fail
+        print(f"gm/ID tables not built ahead: {type(error).__name__}: {error}", flush=True)
+
+    def execute(run):
+        try:
+            simulate(run, rows)
+        except Exception as error:  # a crash marks its run, and the table is still written
+            run.fail(f"{type(error).__name__}: {error}")
+        state_text = f"FAILED ({run.problem})" if run.problem else (
+            f"missed {', '.join(run.missed)}" if run.missed else "done")
+        label = " ".join(part for part in (run.corner, run.bench, run.at) if part)
+        print(f"{label}: {state_text}", flush=True)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        list(pool.map(execute, runs))
+
+    seconds = time.monotonic() - clock
+    signed = [corner["name"] for table in tables[:-1] for corner in table.get("corner", [])]
+    (ROOT / DOC).write_text(write_table(signed, corners, rows, sweep, runs, started, seconds,
+                                        options.jobs, state))
+    failed = [run for run in runs if run.problem]
+    missed = [run for run in runs if run.missed]
+    print(f"{len(runs)} runs in {seconds / 60:.1f} min: {len(failed)} failed, "
+          f"{len(missed)} with misses. Wrote {DOC}.")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
