@@ -68,19 +68,55 @@ sits at the bottom of the chain, so the inner nodes rest at vdd.
 Bias targets missed at the corners
 ----------------------------------
 
-The bias block bench asks for the 0.45 V kept across the PMOS sources to hold within 60 mV, and
-for 0.42 V across the stage-1 mirror. Over the corners the first spans 0.38 to 0.52 V, and the
-mirror gets 0.39 V at ss_cold, because I R of the vbpc replica rises with temperature. The
-whole-circuit op bench shows every mirror and source device at least 135 mV out of triode at
-every corner, so the circuit holds. The block bench still reports these as misses at the
-corners, and it is run at tt in the build.
+The bias block bench asks for the 0.45 V kept across the PMOS sources to hold between 0.39 and
+0.51 V, and for at least 0.42 V across the stage-1 mirror. Both are a bias current times a
+resistor, so they rise with temperature, by about 36 % from -40 to 85 C at one process, while
+the window allows about 23 %. Over the locked corners the source voltage spans 0.38 to 0.52 V,
+and over the crossings 0.385 V (ff_cold_wcs) to 0.550 V (ss_hot_bcs). The mirror voltage falls
+to 0.39 V at the cold crossings and at ss_cold.
+
+We made three attempts on the vbpc branch, each run at all 16 corners and crossings: the drop
+resistor 10 % longer, a diode four times wider with the resistor 15 % longer, and a diode 16 times
+wider with the resistor 36 % longer. The source span went from 0.172 V to 0.189, 0.164 and
+0.176 V, so sizes cannot close it. The whole-circuit op bench, which is what the headroom row
+judges, keeps every mirror and source device at least 135 mV out of triode everywhere. The block
+bench's own misses stay listed, with their figures, in the crossings table and in
+signoff/pending.
 
 Bias block over its current budget
 ----------------------------------
 
 The first separate vbp diode carried 20 uA, and the bias block bench then read 71 uA at tt against
-its 70 uA budget. One source unit and one sink unit (10 uA) absorb the kick as well, with settling
-at 119 ns at ss_hot, and the block is back under budget.
+its 70 uA budget. Moving one source unit and one sink unit (10 uA) to absorb the kick brought it
+back to 61 uA at tt, but the crossings then showed 80 uA at ss_hot_bcs, where the reference
+current peaks (hot, low rppd sheet resistance). The vbpc and vbnc branches now run at half a unit
+(5 uA) with resistors twice as long, so their voltages are unchanged. The block takes 50.6 uA at
+tt and 66.7 uA at worst (ss_hot_bcs).
+
+NMOS cascode out of saturation at the hot crossings
+---------------------------------------------------
+
+The crossings run found the op bench's headroom missed at three crossings with fast NMOS, hot,
+and out at 2.5 V, all on the output-side NMOS cascode XMca. With 10 um fingers the op bench
+(``signoff sim benches/crossings.toml op``, schematic core) gave -18 mV at ff_hot_low, 22 mV at
+fs_hot_low and 18 mV at fs_hot_high. At 2.5 V the divider takes 0.47 mA of the output stage's load
+current, so the output NMOS runs at 0.58 mA with a low Vgs, and out1 fell to 0.61 V, while cn
+rose with the bias current. The pair's XMb at out 0.3 V had only 37 mV at ff_hot_low for the
+same reason. A cascode twice as wide made the pair worse and the output no longer reached 0.3 V,
+so it was dropped. The output NMOS is now 0.55 um long instead of 0.45 um, which raises out1,
+and the lift resistor under the vbnc replica is 79 instead of 86 kohm, which lowers cn by
+about 35 mV. The least headroom over the crossings is now 59 mV (output NMOS at out 0.3 V,
+ff_hot_low) and over the locked corners 83 mV (ss_hot), on the schematic core. Bandwidth, phase
+margin, settling, noise and ground rejection at ss_hot moved by under 2 %.
+
+Fingers wider than the model on the first layout
+------------------------------------------------
+
+The first drawing of the core cut the finger count from 641 to 219, with 25 um fingers, to speed
+up the extracted runs. That broke the 10 um limit of the hv model cards again. The netlists went
+back to 10 um fingers or less (569 fingers) and the layout script, which reads the finger counts
+from the netlists, was reworked to draw them. The extracted runs are about 15 times slower than
+the schematic ones (settle at tt: 57 s against 3.9 s).
 
 Start-up chain stalled with the kick disabled
 ---------------------------------------------
