@@ -46,6 +46,9 @@ XRsink nsub nsub 0 0 sg13_hv_nmos w=400u l=4u ng=40
 XRcasc 0 nsub nsub 0 sg13_hv_nmos w=100u l=0.45u ng=10
 
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-12
+* KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
+* every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
+.option klu
 .control
 set num_threads=1
 save v(out) v(inp) v(fpair) v(fsub)

@@ -21,6 +21,9 @@ Vx n inn 0
 Iinj 0 n dc 0 ac 0
 
 .option method=gear reltol=1e-4
+* KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
+* every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
+.option klu
 .control
 set num_threads=1
 op

@@ -12,6 +12,9 @@ Xdut vdd vss 0 inp out pd cesdriveamp
 Cl out 0 10p
 
 .option method=gear reltol=1e-5 vntol=1e-7
+* KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
+* every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
+.option klu
 .control
 set num_threads=1
 save v(out) v(inp)

@@ -17,6 +17,9 @@ Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
 Xdivider out inn 0 en vss divider
 Cl out 0 10p
 
+* KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
+* every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
+.option klu
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn) v(out) v(vbp) v(vbpc) v(vbn) v(vbnc)

@@ -14,6 +14,9 @@ Cl out 0 10p
 * Tolerances are tight because the default reltol allows 1.8 mV on a 1.8 V node,
 * more than the 0.5 mV band.
 .option method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7
+* KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
+* every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
+.option klu
 .control
 set num_threads=1
 save v(out)

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The findings below are kept with the run of
-this project that covers each one. Figures come from the schematic netlists (no layout is
-extracted yet) in ``signoff run signoff/cesdriveamp.toml`` at the four corners, unless a
-row names another run.
+The plan was reviewed before any design work, the first cut was reviewed before the core was
+drawn, and the plan for the drawn core was reviewed before drawing. The findings below are kept
+with the run of this project that covers each one. Unless a row names another run, figures
+come from ``signoff run signoff/cesdriveamp.toml`` at the four corners, with the core extracted
+from its layout (capacitance only) and the bias, pdctl and divider blocks simulated from their
+netlists with estimated wire loads. Figures marked "schematic" come from runs made before the
+core was drawn.
 
 Findings on the plan
 --------------------
@@ -33,7 +36,10 @@ Findings on the plan
      - high
      - The planted faults are the divider returned to vss and the tail ratio halved. The Miller
        twin is a recorded comparison.
-     - not yet run: the faults and the Miller twin come with the model and the layout.
+     - faults group of ``signoff run signoff/cesdriveamp.toml``, every corner: the divider
+       fault gives 2.47 dB against 30 dB, the tail fault 6.15 MHz at ss_hot against 8 MHz
+       (11.8 MHz at the other extreme, so it is caught at two corners). The Miller twin is not
+       built yet.
    * - R3
      - Noise at 100 kHz, out 2.5 V, ss_hot. The divider's DC current drives the rppd 1/f noise
        of narrow units.
@@ -102,11 +108,14 @@ Findings of the second reading
      - Test or run that covers it
    * - S1
      - The rows are judged on the schematic core, not on the extracted one.
-     - Held for the plan. The core is not drawn yet, so every figure above is a schematic
-       figure and says so. Once the layout exists, the core gets its layout key in this
-       configuration, so the same benches simulate the extracted core, and its own
-       configuration of kind analog.
-     - not yet run: the layout is on the pending list.
+     - Held for the plan. The core is drawn by layout/core.py and has its layout key in this
+       configuration, so every bench simulates its extraction. The core has its own
+       configuration of kind analog (drc, lvs, pex and the phase margin at tt, ss_hot and
+       ff_cold). The bias, pdctl and divider blocks are still simulated from their netlists,
+       which signoff notes.
+     - ``signoff run signoff/cesdriveamp.toml``: every locked row met with the core extracted.
+       ``signoff run signoff/core.toml``: SIGNOFF PASS, phase margin 72.3 deg worst (ff_cold,
+       2.5 V).
    * - S2
      - No bench checks that power-down turns anything off.
      - Held for the plan. The start-up bench now asserts pd after the first wake, holds out at
@@ -120,3 +129,109 @@ Findings of the second reading
        1 nA at every corner, so no clamp was added. Recovery stays inside the settling budget.
      - kick bench at every corner (10 pF precharged to 0.3 V and 2.5 V, kit transmission gate):
        own rows kick_recovery (135 ns worst, ss_cold) and kick_junction.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - A dead bias (both kick gates on vss) passed startup, both power-down rows and
+       supply_current at tt, because startup timed the last excursion from the output's own
+       final value and the current bench read Idd without looking at the output.
+     - serious
+     - Startup (after the ramp and after the pd release), current, settle and kick first check
+       that the output reached four times the input within 5 mV. Otherwise startup reports the
+       whole window, current reports 20 mA, and settle and kick report a failing time.
+     - planted fault kick-disabled, faults group: startup 16.5 us at all 12 runs against 10 us.
+       The current bench on the same patched copy at tt printed 20 mA against 2 mA
+       (``signoff sim ... current --corner tt``, schematic core, not kept in CI).
+   * - F2
+     - The op and kick benches read device probes by schematic name, which the extracted core
+       does not have, so headroom and kick_junction would be judged on the schematic alone.
+     - serious
+     - Both benches read node voltages only (findings D3 to D5).
+     - op and kick benches on the extracted core at every corner: headroom 83.1 mV worst
+       (ss_hot), kick_junction 7.4e-5 uA worst (ss_hot).
+   * - F3
+     - The 1 V step at ss_hot overshot by about 0.25 mV and crept in over more than 100 ns
+       (119.5 ns on the schematic), a low-frequency doublet.
+     - watch
+     - The settle bench prints the time constant of the last part of each settling tail. On the
+       schematic it read 97 and 111 ns at ss_hot. A copy with 1 nF on vbp removed the tail,
+       while 1 nF on vbpc, vbn or vbnc did not, so the doublet is the vbp node, kicked through
+       the stage-2 load's gate-drain capacitance. It stays inside the row with room, and we
+       left it.
+     - settle bench on the extracted core: 115.6 ns worst (ss_hot), tail time constants 92 and
+       99 ns. The loop bench on the extracted core keeps one unity crossing everywhere and a
+       gain margin of 13.2 dB (ff_cold, 2.5 V), against 15.0 dB on the schematic.
+
+Findings on the drawn-core plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The tail-ratio patch changes spice/stage1.spice only, which nothing simulates once the
+       core's layout key is set.
+     - high
+     - layout/core.py reads every device's w, l and ng from the netlists, and the fault entry
+       rebuilds the GDS with ``make layout``.
+     - fault tail-ratio, faults group: 6.15 MHz at ss_hot on the extracted core. LVS of the
+       patched core (``signoff extract signoff/core.toml core`` in a patched copy): match, with
+       574 extracted MOS fingers against 589.
+   * - D2
+     - The kit's LU.b flags only an N+ island with no part within 20 um of a tie, so a partial
+       pull-back of the ties passes drc.
+     - high
+     - The substrate-ring patch removes the only tie near XMoff, whose whole island is then over
+       20 um from every tie. layout/rules.py measures every part of N+ active and is stricter
+       than the kit's deck, which its comment says.
+     - fault substrate-ring in ``signoff run signoff/core.toml``: drc fails on LU.b.
+       tests/test_rules.py: test_island_half_in_reach fails the own measure, and the tie at 19
+       and 21 um is met and missed.
+   * - D3
+     - Headroom read from the closed-loop gain cannot see a device 49 mV out of triode.
+     - high
+     - The op bench takes Vds and Vgs from node voltages and Vdsat from the per-corner gm/ID
+       tables at that Vgs and L.
+     - op bench on the extracted core at every corner: 83.1 mV worst (ss_hot). A copy of the op
+       bench that also printed the devices' own vdss, run once at the four corners on the
+       schematic core, agreed within 5.8 (tt), 5.6 (ss_hot), 5.7 (ss_cold) and 6.2 mV
+       (ff_cold).
+   * - D4
+     - Probes through the top level (v(xdut.xcore.x1.tail)) find no vector on the extracted
+       core.
+     - high
+     - The op and kick benches instantiate pdctl, bias, core and divider at their own top
+       level, as the loop bench does. The layout labels every inner net that a bench probes.
+     - op and kick benches on the extracted core at every corner, in the signoff run.
+   * - D5
+     - The second kick pulls cn to about 1.35 V while tail sits near 0.8 V, forward biasing the
+       pair's P+ drain with cn inside the rails.
+     - high
+     - The kick bench reads V(cn) - V(tail), V(cnd) - V(tail), -V(cn) and -V(cnd) and drives
+       replica devices with the largest of them to get the kit's junction current. Own row
+       kick_forward_bias (at most 0.4 V) beside kick_junction.
+     - kick bench on the extracted core at every corner: forward bias 0.248 V worst (ff_cold),
+       junction current 7.4e-5 uA worst (ss_hot).
+   * - D6
+     - One tie ring around the core would merge the pair's well (tail) with the vdd wells.
+     - low
+     - The pair has its own N-well and ntap ring on tail, 4 um from the vdd well.
+     - LVS in ``signoff run signoff/core.toml``: match.
+
