@@ -41,40 +41,68 @@ against sgnd.
 
 Every figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold (and over
 vout 0.3, 1.65 and 2.5 V or the ramps of 10 ns, 1 us and 100 us where the row has them). It comes
-from `signoff run signoff/cesdriveamp.toml` on the schematic netlists, with estimated wire loads,
-and no layout is extracted yet.
+from `signoff run signoff/cesdriveamp.toml` with the core (stage1 and stage2 with the
+compensation capacitors) extracted from its layout, capacitance only. The bias, pdctl and divider
+blocks are not drawn and run from their netlists with estimated wire loads. signoff's table
+still calls every figure "schematic" while any block of a bench is undrawn.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| input-referred noise at 100 kHz | at most 15 nV/rtHz | 11.8 nV/rtHz | ss_hot, vout 2.5 V |
-| phase margin, gain of 4, 10 pF | at least 60 deg | 73.7 deg | ff_cold, vout 2.5 V |
-| start-up and wake-up | at most 10 us | 3.1 us | ss_hot, 10 ns ramp |
-| closed-loop bandwidth | at least 8 MHz | 11.4 MHz | ss_hot |
-| settling of 1 V steps to 0.5 mV | at most 300 ns | 119 ns | ss_hot |
-| ground rejection at 1 MHz | at least 30 dB | 45.4 dB | ss_hot |
-| offset sigma, 30 samples | at most 2 mV | 0.68 mV | tt |
-| supply current, out 1.65 V | at most 2 mA | 1.75 mA | tt |
-| gain error, whole circuit | at most 0.25 % (tt), 0.5 % | 0.067 % (tt), 0.079 % | ss_hot |
-| noise, stretch | at most 10 nV/rtHz | 11.8 nV/rtHz, missed | ss_hot, vout 2.5 V |
-| ground rejection, stretch | at least 40 dB | 45.4 dB | ss_hot |
+| input-referred noise at 100 kHz | at most 15 nV/rtHz | 11.4 nV/rtHz | ss_hot, vout 2.5 V |
+| phase margin, gain of 4, 10 pF | at least 60 deg | 72.3 deg | ff_cold, vout 2.5 V |
+| start-up and wake-up | at most 10 us | 2.7 us | ss_cold, 10 ns ramp |
+| closed-loop bandwidth | at least 8 MHz | 11.7 MHz | ss_hot |
+| settling of 1 V steps to 0.5 mV | at most 300 ns | 116 ns | ss_hot |
+| ground rejection at 1 MHz | at least 30 dB | 44.1 dB | ss_hot |
+| offset sigma, 30 samples | at most 2 mV | 0.61 mV | tt |
+| supply current, out 1.65 V | at most 2 mA | 1.74 mA | tt |
+| gain error, whole circuit | at most 0.25 % (tt), 0.5 % | 0.067 % (tt), 0.081 % | ss_hot |
+| noise, stretch | at most 10 nV/rtHz | 11.4 nV/rtHz, missed | ss_hot, vout 2.5 V |
+| ground rejection, stretch | at least 40 dB | 44.1 dB | ss_hot |
 
-The project adds rows of its own: gain margin (15.1 dB worst), a single unity crossing of the
-loop gain, headroom of every core device (97 mV worst), power-down currents with out held at
-2.5 V (1.5 nA worst), and recovery after the precharged sampling capacitor is connected (135 ns
-worst). The Verilog-A model, the layout, the planted faults and the datasheet are not built yet.
-signoff/pending lists them with every figure that is not met.
+The project adds rows of its own: gain margin (13.2 dB worst), a single unity crossing of the
+loop gain, headroom of every core device (83 mV worst), power-down currents with out held at
+2.5 V (1.4 nA worst), and, after the precharged sampling capacitor is connected, the recovery
+(140 ns worst), the largest junction forward bias at the folding nodes (0.25 V) and the junction
+current (under 0.1 nA). The faults group catches the three planted circuit faults.
+
+The kit's extraction gives no N-well to substrate capacitance, so the input pair's well, which
+sits on the pair's common source (tail), has no coupling to vss in these runs. The well is
+3390 um2 with a 294 um edge, roughly 0.5 pF at typical junction figures (an estimate, not a
+kit value). A schematic copy with 0.5 pF from tail to vss changed the ground rejection by under
+0.01 dB at tt and ss_hot, because ripple on tail is common to both halves of the pair.
+
+The Verilog-A model and the datasheet are not built yet. signoff/pending lists them with every
+figure that is not met.
+
+## Layout
+
+layout/core.py draws the core from the kit's PCells into build/gds/core.gds (built by make,
+never committed). It reads every device's width, length and finger count from
+spice/stage1.spice and spice/stage2.spice. The core is 170.4 by 144.0 um (24,538 um2). The
+input pair sits in a common centroid with dummies, in its own N-well with a tie ring on tail.
+The sinks, the mirror with its rppd degeneration and both cascode pairs are interleaved the same
+way. `signoff run signoff/core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC
+errors in the kit's deck, an LVS match, the phase margin with the extracted core (72.3 deg
+worst), and a planted fault that pulls the substrate ties away from the power-down clamp.
+layout/rules.py measures LU.b (stricter than the kit's deck) and the wide-metal spacing rules
+on the GDS.
+
+![core layout](doc/core_layout.png)
 
 ## Use
 
 ```
-make          # gm/ID tables, then every bench of the whole circuit at tt
-make test     # gm/ID tables, block testbenches, Python tests, then signoff run
+make            # gm/ID tables, the core's GDS, then every bench of the whole circuit at tt
+make test       # gm/ID tables, block testbenches, own layout rules, Python tests, both sign-offs
+make crossings  # the crossing corners, written to doc/crossings.rst (not part of the test)
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on signoff/pending. It also needs ngspice 45 with OSDI, the IHP SG13G2 kit under PDK_ROOT, and
-Python 3 with numpy, pytest, matplotlib and gdstk, which .ci/run installs.
+Python 3 with numpy, pytest, matplotlib and gdstk, which .ci/run installs. The layout script
+needs a Python with the klayout module (PYTHON_EXE, or python3 with the klayout package).
 
 ## Files
 
@@ -83,9 +111,10 @@ Python 3 with numpy, pytest, matplotlib and gdstk, which .ci/run installs.
 | spice/ | one hand-written subcircuit a block: bias, stage1, stage2, core, divider, pdctl, and the top level cesdriveamp |
 | benches/ | ngspice decks of the sign-off rows, and benches/blocks/ with one testbench a block |
 | python/ | gm/ID sweeps, the phase-margin finder, settling and noise readouts, and the benches' post scripts |
-| tests/ | Python tests, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failure notes |
+| tests/ | Python tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| layout/ | the core's layout script, the own rule measure and the layout plot |
+| signoff/ | the sign-off configurations (whole circuit and core), the locked limits and the pending list |
+| doc/ | the design review table, the design failure notes, the crossings table and the layout plot |
 
 The divider has a vss port beyond the plan's list, because its rppd bodies and the switch's body
 sit on the substrate, which is tied to vss. Its current still returns to sgnd.
