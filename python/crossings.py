@@ -56,6 +56,22 @@ ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|"
                      r"source stepping failed|no convergence", re.I)
 
 
+def netlist_note(runs):
+    """Say where the core came from: signoff names only the blocks it ran from schematics."""
+    named = [set(run.source.removeprefix("Schematic of ").split(", "))
+             for run in runs if run.bench in WHOLE and run.source.startswith("Schematic of")]
+    if not named:
+        return "No whole-circuit run named its netlists."
+    if all("core" in blocks for blocks in named):
+        return ("Every figure here therefore comes from the schematics, with their estimated "
+                "wire loads, and none from an extracted layout.")
+    if not any("core" in blocks for blocks in named):
+        return ("In the whole-circuit runs the core is therefore extracted from its layout "
+                "(capacitance only), and the blocks named run from their schematics with "
+                "estimated wire loads.")
+    return "Some whole-circuit runs used the core's schematic and some its extraction."
+
+
 @dataclasses.dataclass
 class Run:
     corner: str
@@ -378,9 +394,7 @@ def write_table(signed, corners, rows, sweep, runs, started, seconds, jobs, stat
         + ", ".join(sweep["startup"]) + " (``--at``).",
         "",
         "The tool names the netlists of each run: " + ("; ".join(sources) or "none recorded")
-        + (". Every figure here therefore comes from the schematics, with their estimated "
-           "wire loads, and none from an extracted layout."
-           if sources and all(source.startswith("Schematic") for source in sources) else "."),
+        + ". " + netlist_note(runs),
         "",
         f"Of {len(runs)} runs, {len(runs) - len(failed)} gave their figures and {len(failed)} "
         f"failed" + (f", and {len(absent)} were not made" if absent else "") + ". The whole "

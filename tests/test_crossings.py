@@ -297,3 +297,20 @@ def test_main_writes_the_table_then_fails(tmp_path, monkeypatch):
 def test_main_refuses_more_jobs():
     with pytest.raises(SystemExit):
         crossings.main(["--jobs", "4"])
+
+
+# NETLIST NOTE
+@pytest.mark.parametrize("sources, expected", [
+    (["Schematic of pdctl, bias, core, divider"], "none from an extracted layout"),
+    (["Schematic of pdctl, bias, divider"], "core is therefore extracted"),
+    (["Schematic of pdctl, bias, divider", "Schematic of pdctl, bias, core, divider"], "Some"),
+])
+def test_netlist_note(sources, expected):
+    runs = [crossings.Run(corner="tt", bench="function", source=source) for source in sources]
+    runs.append(crossings.Run(corner="tt", bench="block_bias", source="Schematic of bias"))
+    assert expected in crossings.netlist_note(runs)
+
+
+def test_netlist_note_without_whole_runs():
+    runs = [crossings.Run(corner="tt", bench="block_bias", source="Schematic of bias")]
+    assert crossings.netlist_note(runs).startswith("No whole-circuit run")
