@@ -6,7 +6,7 @@ PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gmid blocks layout rules plot table crossings pytest signoff test clean
+.PHONY: all gmid blocks layout rules plot table crossings compare datasheet pytest signoff test clean
 
 all: gmid layout table
 
@@ -42,6 +42,14 @@ table: layout
 # CROSSING CORNERS, recorded in doc/crossings.rst and not part of the test
 crossings: gmid layout
 	$(PYTHON) python/crossings.py
+
+# cascode against Miller compensation, recorded in doc/compare.rst and not part of the test
+compare: layout
+	$(PYTHON) python/compare.py
+
+# from the last signoff run of the whole circuit, plus its own temperature and supply sweeps
+datasheet: layout
+	$(PYTHON) python/datasheet.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -31,6 +31,9 @@ if abs(outdc - 1.65) < 0.05
   let peaking_db = gpeak - g0
   echo "bw_mhz = $&bw_mhz"
   echo "peaking_db = $&peaking_db"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata closed.txt gain
 else
   echo "operating point off: out $&outdc V"
 end

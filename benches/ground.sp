@@ -20,13 +20,18 @@ op
 let outdc = v(out)
 echo "out_dc = $&outdc"
 if abs(outdc - 1.65) < 0.05
-  ac lin 1 1meg 1meg
+  ac dec 20 10k 10meg
   let signal = mag(v(out))
   alter Vin acmag=0
   alter Vss acmag=1
-  ac lin 1 1meg 1meg
+  ac dec 20 10k 10meg
   let ripple = mag(v(out))
-  let rej_db = db(ac1.signal/ripple)
+  let rejection = db(ac1.signal/ripple)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ground.txt rejection
+  meas ac rej_1meg find rejection at=1meg
+  let rej_db = rej_1meg
   echo "rej_db = $&rej_db"
 else
   echo "operating point off: out $&outdc V"
