@@ -92,8 +92,11 @@ Findings on the plan
      - CI time, and the 100 us start-up ramp with a 1 ns maximum step.
      - medium
      - The start-up bench uses a 20 ns maximum step.
-     - The whole spec check ran in 53 s on 8 cores. The slowest runs took 14 s (kick,
-       ss_cold) and 7.5 s (start-up, 100 us ramp, ss_cold), timed by rerunning their decks.
+     - With the core extracted (589 MOS fingers and dummies against 15 devices), the spec
+       check took 410 s and the faults 183 s, and the whole of .ci/run 11 min on a clean clone
+       with other simulations sharing the 8 cores. The slowest run took 116 s (start-up, 100 us
+       ramp, ff_cold). Before the benches moved to KLU, one run (settle_high, ss_cold) took
+       13 min with Sparse 1.3. On the schematic the spec check took 53 s.
 
 Findings of the second reading
 ------------------------------
