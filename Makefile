@@ -1,12 +1,12 @@
 CONFIG := signoff/cesdriveamp.toml
 CORE_CONFIG := signoff/core.toml
-BENCHES := function current startup closed loop settle ground noise offset op kick
+BENCHES := function current startup closed loop settle ground noise offset op kick model
 BLOCKS := divider pdctl bias
 PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gmid blocks layout rules plot table crossings compare datasheet pytest signoff test clean
+.PHONY: all gmid blocks layout model model-record rules plot table crossings compare datasheet pytest signoff test clean
 
 all: gmid layout table
 
@@ -24,8 +24,24 @@ blocks:
 	done
 
 # CORE LAYOUT
+# The kit's PCell library loads through one fixed file in /tmp, so two builds at once (two
+# faults that rebuild the layout) can break each other. The lock runs them in turn.
 layout:
-	$(KLAYOUT_PYTHON) layout/core.py
+	flock /tmp/cesdriveamp-pcell.lock $(KLAYOUT_PYTHON) layout/core.py
+
+# VERILOG-A MODEL
+model: build/cesdriveamp.osdi
+
+build/cesdriveamp.osdi: model/cesdriveamp.va
+	@mkdir -p build
+	openvaf model/cesdriveamp.va -o build/cesdriveamp.osdi
+
+# LONG MODEL RECORD, recorded and not part of the test
+model-record: model layout
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  MODEL_RECORD=1 signoff sim $(CONFIG) model --corner $$corner --out build/model_record/$$corner \
+	    | grep -v "^Not a sign-off"; \
+	done
 
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds
@@ -34,7 +50,7 @@ plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
 # WHOLE CIRCUIT AT TT
-table: layout
+table: layout model
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt | grep -v "^Not a sign-off"; \
 	done
@@ -48,14 +64,14 @@ compare: layout
 	$(PYTHON) python/compare.py
 
 # from the last signoff run of the whole circuit, plus its own temperature and supply sweeps
-datasheet: layout
+datasheet: layout model
 	$(PYTHON) python/datasheet.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails, so one log shows every verdict.
-signoff: layout
+signoff: layout model
 	@status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \

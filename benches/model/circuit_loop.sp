@@ -1,0 +1,59 @@
+* cesdriveamp loop gain, supply current and offset at out 1.65 V for the model fit
+.param vout=1.65
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Vin src 0 {vout/4}
+Rs src inp 50
+
+* TOP LEVEL, opened between the divider's tap and the core's inverting input
+Xpdctl vdd vss pd en enb pdctl
+Xbias vdd vss 0 en enb vbp vbpc vbn vbnc bias
+Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
+Vdivider out top 0
+Xdivider top fb 0 en vss divider
+Cl out 0 10p
+
+* DOUBLE INJECTION PROBE
+Vy ny fb 0
+Vinj n ny dc 0 ac 1
+Vx n inn 0
+Iinj 0 n dc 0 ac 0
+
+.option klu
+.control
+set num_threads=1
+op
+let outdc = v(out)
+echo "out_dc = $&outdc"
+if abs(outdc - 4*v(inp)) < 0.05
+  let idd = -i(Vdd)
+  let idivider = i(Vdivider)
+  echo "idd = $&idd" > operating.par
+  echo "idivider = $&idivider" >> operating.par
+  echo "out = $&outdc" >> operating.par
+  ac dec 20 1 3g
+  let tv = -v(ny)/v(n)
+  alter Vinj acmag=0
+  alter Iinj acmag=1
+  ac dec 20 1 3g
+  let ti = i(Vy)/i(Vx)
+  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt t
+
+  * OFFSET from two settled points, the probe closing the loop at DC
+  dc Vin 0.125 0.575 0.45
+  let outa = v(out)[0]
+  let outb = v(out)[1]
+  echo "in_low = 0.125" >> operating.par
+  echo "in_high = 0.575" >> operating.par
+  echo "out_low = $&outa" >> operating.par
+  echo "out_high = $&outb" >> operating.par
+else
+  echo "operating point off: out $&outdc V"
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+// Behavioural model of the cesdriveamp driver between its pins, fitted at one corner.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cesdriveamp(inp, inn, out, vdd, vss);
+    inout inp, inn, out, vdd, vss;
+    electrical inp, inn, out, vdd, vss;
+    electrical first, pair, slope, noisy;
+
+    // INPUT
+    parameter real vos = 0 from (-0.1:0.1);                 // input offset, V
+    parameter real white = 1e-17 from [0:inf);              // white input noise, V^2/Hz
+    parameter real flicker = 0 from [0:inf);                // 1/f input noise at 1 Hz, V^2/Hz
+
+    // LINEAR PART
+    parameter real gain = 1e4 from (1:inf);                 // DC gain
+    parameter real fpole = 1e3 from (0:inf);                // dominant pole, Hz
+    parameter real fpair = 50e6 from (0:inf);               // non-dominant pair, Hz
+    parameter real damping = 0.7 from (0:inf);              // non-dominant pair damping
+    parameter real tzero = 0 from (-1e-6:1e-6);             // zero time constant, s (positive: left half plane)
+
+    // LARGE SIGNAL
+    parameter real slew_up = 40e6 from (0:inf);             // stage-1 slew, rising, V/s
+    parameter real slew_down = 40e6 from (0:inf);           // stage-1 slew, falling, V/s
+    parameter real source = 1e-3 from (0:inf);              // output stage source current at out = vss, A
+    parameter real rsource = 1e5 from (0:inf);              // source current's output resistance, ohm
+    parameter real sink = 5e-3 from (0:inf);                // output stage sink current, A
+    parameter real cout = 5e-12 from [0:inf);               // capacitance at out, the compensation's share, F
+    parameter real low = 0.05 from [0:inf);                 // lowest output above vss, V
+    parameter real high = 0.3 from [0:inf);                 // highest output below vdd, V
+    parameter real quiescent = 1e-3 from [0:inf);           // supply current without output current, A
+
+    // Internal scaling: the first node carries the output target in volts over a fixed
+    // 1 pF, and the output follower is stiff enough that its pole sits above 10 GHz
+    // with 15 pF, so the fitted loaded response is not loaded twice.
+    localparam real cfirst = 1e-12;
+    localparam real gfollow = 1.0;
+    localparam real vsoft = 0.01;                           // knee of the soft limits, V
+    localparam real gclamp = 1e-3;
+    localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
+
+    // ln(1 + exp(x)) without overflow; limexp would bend it below x for x over 80
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0)
+                softplus = x + ln(1 + exp(-x));
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    real rfirst, gm, iup, idown, drive, ifirst;
+    real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom;
+
+    analog begin
+        // INPUT NOISE AND OFFSET
+        V(noisy) <+ white_noise(white, "white") + flicker_noise(flicker, 1.0, "flicker");
+
+        // STAGE 1
+        rfirst = 1.0 / (2 * `M_PI * fpole * cfirst);
+        gm = gain / rfirst;
+        iup = slew_up * cfirst;
+        idown = slew_down * cfirst;
+        drive = gm * (V(inp, inn) + vos + V(noisy));
+        if (drive > 0)
+            ifirst = iup * tanh(drive / iup);
+        else
+            ifirst = idown * tanh(drive / idown);
+        vmid = 0.5 * (V(vdd) + V(vss));
+        vtop = V(vdd) - high;
+        vbottom = V(vss) + low;
+        I(first) <+ -ifirst + cfirst * ddt(V(first)) + (V(first) - vmid) / rfirst;
+
+        // SOFT LIMITS on the output target
+        I(first) <+ gclamp * vsoft * softplus((V(first) - vtop) / vsoft);
+        I(first) <+ -gclamp * vsoft * softplus((vbottom - V(first)) / vsoft);
+
+        // NON-DOMINANT PAIR AND ZERO
+        wn = 2 * `M_PI * fpair;
+        // slope carries the pair's rate of change over wn, in volts
+        I(pair) <+ cfirst * ddt(V(pair)) - cfirst * wn * V(slope);
+        I(slope) <+ cfirst * ddt(V(slope)) - cfirst * wn * (V(first) - V(pair) - 2 * damping * V(slope));
+        target = V(pair) + tzero * wn * V(slope);
+
+        // OUTPUT STAGE
+        // The source limit falls with the output level through rsource, and the divider's
+        // current comes out of it outside the model.
+        follow = gfollow * (target - V(out));
+        limit_src = source - V(out, vss) / rsource;
+        limit_src = isoft * softplus(limit_src / isoft);
+        if (follow > 0)
+            iout = limit_src * tanh(follow / limit_src);
+        else
+            iout = sink * tanh(follow / sink);
+        ipos = 0.5 * (iout + sqrt(iout * iout + 1e-18));
+        ineg = ipos - iout;
+        I(vdd, out) <+ ipos;
+        I(out, vss) <+ ineg;
+        I(out, vss) <+ cout * ddt(V(out, vss));
+
+        // SUPPLY
+        I(vdd, vss) <+ quiescent;
+    end
+endmodule

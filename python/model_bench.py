@@ -1,0 +1,228 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import fit_model
+import model_record
+from loopgain import margins
+from noise import read_noise, readout
+from settling import settling_time, window_mean
+from spicedata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "cesdriveamp.osdi"
+CIRCUIT = ["circuit_loop.sp", "circuit_closed.sp", "circuit_steps.sp", "circuit_kick.sp",
+           "circuit_noise.sp"]
+MODEL = ["model_closed.sp", "model_loop.sp", "model_settle.sp", "model_steps.sp", "model_kick.sp",
+         "model_noise.sp"]
+WORKERS = 5
+TIMEOUT = 300  # s for one ngspice run
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|operating point off|start level off|no such command|"
+                    r"Unable to open input file|cannot open", re.M)
+
+# SETTLING AND KICK
+TOLERANCE = 0.5e-3  # V
+SETTLE_EDGES = (1e-6, 2e-6)  # s, model_settle.sp
+SETTLE_WINDOW = 100e-9  # s, mean before each next edge
+KICK_WINDOW = 0.2e-6  # s
+KICKS = {"high": (fit_model.KICK_HIGH, 2.5), "low": (fit_model.KICK_LOW, 0.3)}
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run the bench through signoff")
+    folder, header, netlist = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI} is missing: compile model/cesdriveamp.va first (make model)")
+    return folder, header, netlist
+
+
+def run_deck(name, folder, header, netlist):
+    """Run one deck with the corner's header and netlist in folder, return its wall time."""
+    lines = (DECKS / name).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines[1:1] = [f".include {header}", f".include {netlist}",
+                  f".include {ROOT / 'spice' / 'cesdriveamp.spice'}"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text("\n".join(lines) + "\n")
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran over {TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{Path(name).stem}.log").write_text(log)
+    errors = ERRORS.findall(log)
+    if result.returncode != 0 or errors:
+        found = [line.strip() for line in log.splitlines() if ERRORS.search(line)][:3]
+        raise BenchError(f"{name} failed (exit {result.returncode}): {'; '.join(found)}")
+    return time.monotonic() - start
+
+
+def run_all(names, folder, header, netlist):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_deck, name, folder, header, netlist) for name in names}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# FIGURES
+
+def bandwidth(path):
+    frequency, vectors = read_wrdata(path, names=["gain"], scale_name="frequency")
+    gain = vectors["gain"]
+    below = np.flatnonzero(gain < gain[0] - 3)
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError(f"{path}: the gain does not fall 3 dB inside the sweep")
+    index = int(below[0])
+    log_f = np.interp(gain[0] - 3, gain[index - 1:index + 1][::-1],
+                      np.log10(frequency[index - 1:index + 1])[::-1])
+    return float(10 ** log_f)
+
+
+def phase_margin(path):
+    frequency, vectors = read_wrdata(path, names=["t"], scale_name="frequency")
+    return margins(frequency, vectors["t"])
+
+
+def input_noise(path):
+    return readout(read_noise(path), 1e5, exclude=["rs"]).input_density
+
+
+def settle(path):
+    time_, vectors = read_wrdata(path, names=["v(out)"], scale_name="time")
+    out = vectors["v(out)"]
+    rise, fall = SETTLE_EDGES
+    common = dict(tolerance=TOLERANCE, window=SETTLE_WINDOW)
+    rising = settling_time(time_, out, rise, end=fall, **common)
+    falling = settling_time(time_, out, fall, **common)
+    return max(rising, falling)
+
+
+def kick_recovery(path):
+    """Recovery time of each kick, the whole window where the output misses four times the input."""
+    time_, vectors = read_wrdata(path, names=["v(out)", "v(inp)"], scale_name="time")
+    out, inp = vectors["v(out)"], vectors["v(inp)"]
+    times = {}
+    for name, ((connect, stop), level) in KICKS.items():
+        final = window_mean(time_, out, stop - KICK_WINDOW, stop)
+        expected = 4 * window_mean(time_, inp, stop - KICK_WINDOW, stop)
+        if abs(final - expected) > 5e-3 or abs(final - level) > 0.05:
+            times[name] = stop - connect
+            continue
+        times[name] = settling_time(time_, out, connect, TOLERANCE, window=KICK_WINDOW, end=stop)
+    return times
+
+
+def step_slopes(path):
+    """Fastest rise and fall of each step in the step bench's record, in V/us."""
+    time_, vectors = read_wrdata(path, names=["v(out)"], scale_name="time")
+    slope = np.gradient(vectors["v(out)"], time_) / 1e6
+    edges = fit_model.STEP_EDGES
+    names = ["rise_1v", "rise_high", "fall_high", "fall_1v"]
+    slopes = {}
+    for name, start, stop in zip(names, edges[:-1], edges[1:]):
+        inside = slope[(time_ > start) & (time_ < stop)]
+        slopes[name] = float(inside.max() if name.startswith("rise") else -inside.min())
+    return slopes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Fit the Verilog-A model at one corner from transistor runs and compare it "
+                    "with them; run through signoff as the bench named model. With MODEL_RECORD=1 "
+                    "in the environment the long record runs as well.")
+    parser.parse_args(argv)
+    started = time.monotonic()
+
+    folder, header, netlist = environment()
+    circuit_folder = folder / "circuit"
+    model_folder = folder / "model"
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    # TRANSISTOR RUNS AND FIT
+    times = run_all(CIRCUIT, circuit_folder, header, netlist)
+    parameters, notes = fit_model.fit(circuit_folder)
+    model_folder.mkdir(parents=True, exist_ok=True)
+    (model_folder / "model.param").write_text(parameters.model_card())
+    (folder / "model.param").write_text(parameters.model_card())
+
+    # MODEL RUNS
+    circuit_noise = input_noise(circuit_folder / "noise.raw")
+    times.update(run_all(MODEL, model_folder, header, netlist))
+
+    # COMPARISON
+    circuit_bw = bandwidth(circuit_folder / "closed.txt")
+    model_bw = bandwidth(model_folder / "closed.txt")
+    circuit_loop = phase_margin(circuit_folder / "loop.txt")
+    model_loop = phase_margin(model_folder / "loop.txt")
+    circuit_kick = kick_recovery(circuit_folder / "kick.txt")
+    model_kick = kick_recovery(model_folder / "kick.txt")
+    # The kick bench's own figure is the slower of its two kicks, so that is compared.
+    kick_error = abs(max(model_kick.values()) - max(circuit_kick.values())) / max(circuit_kick.values())
+    settle_time = settle(model_folder / "settle.txt")
+    circuit_steps = step_slopes(circuit_folder / "steps.txt")
+    model_steps = step_slopes(model_folder / "steps.txt")
+    model_noise = input_noise(model_folder / "noise.raw")
+
+    figures = [("bw_error_pct", 100 * abs(model_bw - circuit_bw) / circuit_bw),
+               ("bw_mhz", model_bw / 1e6), ("circuit_bw_mhz", circuit_bw / 1e6),
+               ("pm_deg", model_loop.pm), ("circuit_pm_deg", circuit_loop.pm),
+               ("settle_ns", settle_time * 1e9),
+               ("kick_error_pct", 100 * kick_error),
+               ("kick_ns", max(model_kick.values()) * 1e9),
+               ("circuit_kick_ns", max(circuit_kick.values()) * 1e9),
+               *((f"kick_{name}_error_pct",
+                  100 * abs(model_kick[name] - circuit_kick[name]) / circuit_kick[name])
+                 for name in KICKS),
+               ("en_nv", model_noise * 1e9), ("circuit_en_nv", circuit_noise * 1e9)]
+    comments = [f"{key} {value:.6g}" for key, value in
+                {**vars(parameters), **notes}.items()]
+    comments += [f"kick {name}: model {model_kick[name] * 1e9:.4g} ns, "
+                 f"transistors {circuit_kick[name] * 1e9:.4g} ns" for name in KICKS]
+    comments += [f"fastest {name.replace('_', ' ')} step: model {model_steps[name]:.4g} V/us, "
+                 f"transistors {circuit_steps[name]:.4g} V/us" for name in circuit_steps]
+    if os.environ.get("MODEL_RECORD") == "1":
+        start = time.monotonic()
+        record_figures, record_comments = model_record.record(
+            model_folder, circuit_noise, seed, lambda name: run_deck(name, model_folder, header, netlist))
+        figures += record_figures
+        comments += record_comments
+        times[model_record.DECK] = time.monotonic() - start
+    else:
+        comments.append("long record left out, it runs with MODEL_RECORD=1 (make model-record)")
+    comments += [f"{name} {seconds:.1f} s" for name, seconds in times.items()]
+    comments.append(f"whole bench {time.monotonic() - started:.1f} s")
+
+    for figure, value in figures:
+        if not np.isfinite(value):
+            raise BenchError(f"{figure} came out as {value}")
+    for line in comments:
+        print(f"* {line}")
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError, ValueError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)
