@@ -130,3 +130,19 @@ charge model on long channels. The pull-up is now one device of 0.3 um by 100 um
 current (1.753 mA supply current at tt before and after), and the start-up bench carries 1 pF of
 pin capacitance on pd. The start-up row is met at every corner and the kick fault fails it at
 every corner (``signoff run signoff/cesdriveamp.toml --only faults``).
+
+Model's source limit bent by limexp
+-----------------------------------
+
+The first model wrote its soft output-source limit with limexp, which OpenVAF bends below its
+argument above 80, so the limit sagged at large drive and the kick recovery of the model read
+wrong. The model now uses a softplus written as x + ln(1 + exp(-x)) for positive x, which
+cannot overflow. Every model figure in the review table comes from runs after the fix.
+
+Two layout builds at once
+-------------------------
+
+The tail-ratio and tail-ratio-model faults rebuild the core's GDS at the same time, and the
+kit's PCell library loads through one fixed file in /tmp (bondpad_code_pre.py). Two paired
+builds failed with FileNotFoundError in 2 of 10 tries. ``make layout`` now runs the script
+under flock, so builds on one machine take turns.
