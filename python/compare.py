@@ -1,5 +1,3 @@
-import argparse
-import concurrent.futures
 import csv
 import dataclasses
 import datetime
@@ -8,20 +6,20 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
 
 import numpy as np
 
+import simruns
+from simruns import limit, list_table, number_or_none
 from spicedata import SpiceDataError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/cesdriveamp.toml"
 OUT = pathlib.Path("build/compare")
 DOC = pathlib.Path("doc/compare.rst")
-MOST_JOBS = 3
 
 # FIGURES
 BENCHES = ["ground", "loop", "settle"]
@@ -44,11 +42,7 @@ SOURCES = [
     Source("miller", "schematic Miller twin", "spice/stage2_miller.spice"),
 ]
 
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-SOURCE_LINE = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
 FIGURE_ITEM = re.compile(r"^\w+=\S+$")
-ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|"
-                     r"source stepping failed|no convergence", re.I)
 
 
 @dataclasses.dataclass
@@ -71,17 +65,6 @@ class Run:
 
 
 # CONFIGURATIONS
-
-def load(path):
-    """Tables of a configuration, each included file ahead of the file that includes it."""
-    with open(ROOT / path, "rb") as handle:
-        table = tomllib.load(handle)
-    include = table.get("include", [])
-    tables = []
-    for name in [include] if isinstance(include, str) else include:
-        tables += load(name)
-    return tables + [table]
-
 
 def binding_row(tables, figure):
     rows = [row for table in tables for row in table.get("spec", [])
@@ -165,34 +148,15 @@ def write_configurations():
 
 # RESULT PARSERS
 
-def number_or_none(text):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        return None
-    return value if math.isfinite(value) else None
+def figures_only(text):
+    if all(FIGURE_ITEM.match(item) for item in text.split(", ")):
+        return ""
+    return f"bench says: {text}"
 
 
 def read_stdout(run, stdout, stderr=""):
-    """Row verdicts of one `signoff sim` run, with every line accounted for."""
-    verdicts = {}
-    bench_line = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}\b[^:]*: (.*)$")
-    for line in stdout.splitlines():
-        if not line.strip():
-            continue
-        row, source, bench = ROW_LINE.match(line), SOURCE_LINE.match(line), bench_line.match(line)
-        if row:
-            verdicts[row.group(1)] = (row.group(2), row.group(3))
-        elif source:
-            run.netlists = source.group(1)
-        elif bench:
-            if not all(FIGURE_ITEM.match(item) for item in bench.group(1).split(", ")):
-                run.fail(f"bench says: {bench.group(1)}")
-        else:
-            run.fail(f"unparsed line: {line.strip()}")
-    for line in stderr.splitlines():
-        if line.strip():
-            run.fail(f"unparsed line on stderr: {line.strip()}")
+    verdicts, netlists = simruns.read_stdout(run, run.bench, stdout, stderr, figures_only)
+    run.netlists = netlists or run.netlists
     return verdicts
 
 
@@ -294,36 +258,17 @@ def check_netlist(run, folder):
 
 def simulate(run, config, rows, vouts):
     folder = ROOT / run.folder
-    command = ["signoff", "sim", config, run.bench, "--corner", run.corner, "-j", "1",
-               "--out", run.folder.as_posix()]
-    if run.bench == "loop":
-        command += ["--at", "vout=" + ",".join(f"{vout:g}" for vout in vouts)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    at = ("vout=" + ",".join(f"{vout:g}" for vout in vouts)) if run.bench == "loop" else ""
+    result = simruns.signoff_sim(ROOT, config, run.bench, run.corner, run.folder, at)
 
     verdicts = read_stdout(run, result.stdout, result.stderr)
-    for log in sorted(folder.glob("spec/*/*/run.log")):
-        aborted = ABORTED.search(log.read_text(errors="replace"))
-        if aborted:
-            run.fail(f"did not converge: {aborted.group(0)} in {log.relative_to(ROOT)}")
+    simruns.check_logs(run, ROOT, run.folder)
     values = folder / "spec" / "values.csv"
     read_values(run, rows[run.bench], verdicts, values.read_text() if values.exists() else "",
                 result.returncode, vouts)
     check_netlist(run, folder)
     if run.bench == "ground":
         read_curve(run, folder / "spec" / "ground" / run.corner / "ground.txt")
-
-
-def source_state():
-    """Commit, and the files the runs read that differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    status = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--",
-                             "spice", "benches", "python", CONFIG,
-                             "signoff/cesdriveamp.limits.toml"],
-                            cwd=ROOT, capture_output=True, text=True).stdout
-    return commit, sorted(line[3:].strip() for line in status.splitlines())
 
 
 # CSV FOR THE DATASHEET
@@ -358,21 +303,6 @@ def write_csv(runs, corners, vouts):
 
 
 # DOCUMENT
-
-def list_table(headings, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + body:
-        for position, cell in enumerate(row):
-            lines.append(("   * - " if position == 0 else "     - ") + (cell or " "))
-    return lines + [""]
-
-
-def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = [f"at least {row['min']:g}{unit}"] if "min" in row else []
-    parts += [f"at most {row['max']:g}{unit}"] if "max" in row else []
-    return ", ".join(parts)
-
 
 def meets(row, value):
     return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
@@ -454,9 +384,6 @@ def write_doc(corners, vouts, rows, runs, started, seconds, jobs, state):
                 for bench in BENCHES]
     absent = [key for key in expected if key not in by_key]
     failed = [run for run in runs if run.problem]
-    commit, changed = state
-    built = f"commit {commit}" + (f" with uncommitted changes in {', '.join(changed)}"
-                                  if changed else "")
     labels = [source.label for source in SOURCES]
     named = []
     for source in SOURCES:
@@ -493,8 +420,7 @@ def write_doc(corners, vouts, rows, runs, started, seconds, jobs, state):
         "Runs",
         "----",
         "",
-        f"The runs were made on {started:%Y-%m-%d} from {built}, and took "
-        f"{seconds / 60:.1f} minutes with {jobs} simulations at once, each on one thread.",
+        simruns.made(started, seconds, jobs, state),
         "",
         "Each run is one ``signoff sim CONFIG BENCH --corner CORNER -j 1`` with its own "
         "folder under build/compare/runs/. The configurations are written to build/compare/ "
@@ -583,20 +509,12 @@ def write_doc(corners, vouts, rows, runs, started, seconds, jobs, state):
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="Run the ground, loop and settle benches on the extracted core, the "
-                    "schematic core and the schematic Miller twin at every corner, and write "
-                    f"{DOC} and the CSV files under {OUT}.")
-    parser.add_argument("--jobs", type=int, default=MOST_JOBS,
-                        help=f"simulations at once, 1 to {MOST_JOBS}")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= MOST_JOBS:
-        parser.error(f"--jobs must be 1 to {MOST_JOBS}")
-    for tool in ("signoff", "ngspice", "git"):
-        if shutil.which(tool) is None:
-            raise SystemExit(f"{tool} is not on the PATH")
+    options = simruns.options(
+        "Run the ground, loop and settle benches on the extracted core, the schematic core "
+        f"and the schematic Miller twin at every corner, and write {DOC} and the CSV files "
+        f"under {OUT}.", argv)
 
-    tables = load(CONFIG)
+    tables = simruns.load(ROOT, CONFIG)
     corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
     if not corners:
         raise SystemExit(f"{CONFIG} names no corners")
@@ -608,22 +526,16 @@ def main(argv=None):
     shutil.rmtree(ROOT / OUT, ignore_errors=True)
     (ROOT / OUT).mkdir(parents=True)
     configs = write_configurations()
-    state = source_state()
+    state = simruns.source_state(ROOT)
     runs = [Run(source, corner, bench) for source in SOURCES for corner in corners
             for bench in BENCHES]
     started = datetime.datetime.now()
     clock = time.monotonic()
 
-    def execute(run):
-        try:
-            simulate(run, configs[run.source.key], rows, vouts)
-        except Exception as error:  # a crash marks its run, and the document is still written
-            run.fail(f"{type(error).__name__}: {error}")
-        print(f"{run.source.key} {run.corner} {run.bench}: "
-              + (f"FAILED ({run.problem})" if run.problem else "done"), flush=True)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        list(pool.map(execute, runs))
+    simruns.run_all(runs, options.jobs,
+                    lambda run: simulate(run, configs[run.source.key], rows, vouts),
+                    lambda run: f"{run.source.key} {run.corner} {run.bench}: "
+                    + (f"FAILED ({run.problem})" if run.problem else "done"))
 
     seconds = time.monotonic() - clock
     failed = [run for run in runs if run.problem]

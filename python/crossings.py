@@ -1,26 +1,22 @@
-import argparse
-import concurrent.futures
 import csv
 import dataclasses
 import datetime
 import io
-import math
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import time
-import tomllib
 
 import gmid
+import simruns
+from simruns import ABORTED, limit, list_table, number_or_none
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUT = pathlib.Path("build/crossings")
 DOC = pathlib.Path("doc/crossings.rst")
 WHOLE = ["function", "op", "loop", "startup"]
-MOST_JOBS = 3
 
 # BLOCK FIGURES
 # printed names, heading, and how repeated values reduce (None: printed once)
@@ -48,12 +44,8 @@ BLOCKS = {
     ],
 }
 
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-SOURCE_LINE = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
 PRINTED = re.compile(r"^(\w+) = (.*)$")
 MISS_LINE = re.compile(r"^MISS: (.*)$")
-ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|"
-                     r"source stepping failed|no convergence", re.I)
 
 
 def netlist_note(runs):
@@ -98,17 +90,6 @@ class Run:
 
 # CONFIGURATION
 
-def load(path):
-    """Tables of a configuration, each included file ahead of the file that includes it."""
-    with open(ROOT / path, "rb") as handle:
-        table = tomllib.load(handle)
-    include = table.get("include", [])
-    tables = []
-    for name in [include] if isinstance(include, str) else include:
-        tables += load(name)
-    return tables + [table]
-
-
 def whole_rows(tables):
     """Binding rows of the whole-circuit benches that hold at every corner."""
     rows = [row for table in tables for row in table.get("spec", [])
@@ -131,43 +112,15 @@ def sweeps(rows):
     return found
 
 
-def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = [f"at least {row['min']:g}{unit}"] if "min" in row else []
-    parts += [f"at most {row['max']:g}{unit}"] if "max" in row else []
-    return ", ".join(parts)
-
-
 # RESULT PARSERS
 
-def number_or_none(text):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        return None
-    return value if math.isfinite(value) else None
+def converged(text):
+    return f"did not converge: {text}" if ABORTED.search(text) else ""
 
 
 def read_stdout(run, stdout, stderr=""):
-    """Row verdicts of one `signoff sim` run, with every line accounted for."""
-    verdicts = {}
-    bench_line = re.compile(rf"^{re.escape(run.deck)} {re.escape(run.corner)}\b[^:]*: (.*)$")
-    for line in stdout.splitlines():
-        if not line.strip():
-            continue
-        row, source, bench = ROW_LINE.match(line), SOURCE_LINE.match(line), bench_line.match(line)
-        if row:
-            verdicts[row.group(1)] = (row.group(2), row.group(3))
-        elif source:
-            run.source = source.group(1)
-        elif bench:
-            if ABORTED.search(bench.group(1)):
-                run.fail(f"did not converge: {bench.group(1)}")
-        else:
-            run.fail(f"unparsed line: {line.strip()}")
-    for line in stderr.splitlines():
-        if line.strip():
-            run.fail(f"unparsed line on stderr: {line.strip()}")
+    verdicts, netlists = simruns.read_stdout(run, run.deck, stdout, stderr, converged)
+    run.source = netlists or run.source
     return verdicts
 
 
@@ -258,11 +211,7 @@ def least_margin(post_log):
 
 def simulate(run, rows):
     folder = ROOT / run.folder
-    command = ["signoff", "sim", CONFIG, run.deck, "--corner", run.corner, "-j", "1",
-               "--out", str(run.folder)] + (["--at", run.at] if run.at else [])
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    result = simruns.signoff_sim(ROOT, CONFIG, run.deck, run.corner, run.folder, run.at)
 
     if run.bench in BLOCKS:
         logs = list(folder.glob(f"spec/{run.deck}/*/run.log"))
@@ -270,11 +219,7 @@ def simulate(run, rows):
         read_block(run, result.stdout, result.stderr, log, result.returncode)
         return
 
-    # ngspice can stop a transient and still leave numbers behind, so every log is searched
-    for log in sorted(folder.glob("spec/*/*/run.log")):
-        aborted = ABORTED.search(log.read_text(errors="replace"))
-        if aborted:
-            run.fail(f"did not converge: {aborted.group(0)} in {log.relative_to(ROOT)}")
+    simruns.check_logs(run, ROOT, run.folder)
     values = folder / "spec" / "values.csv"
     read_whole(run, rows, result.stdout, result.stderr,
                values.read_text() if values.exists() else "", result.returncode)
@@ -294,15 +239,7 @@ def build_tables(corners, jobs):
 
 
 def source_state():
-    """Commit, and the files the runs read that differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    status = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain", "--",
-                             "spice", "benches", "python", "signoff/cesdriveamp.toml",
-                             "signoff/cesdriveamp.limits.toml"],
-                            cwd=ROOT, capture_output=True, text=True).stdout
-    changed = sorted(line[3:].strip() for line in status.splitlines())
-    return commit, [name for name in changed if name not in (CONFIG, "python/crossings.py")]
+    return simruns.source_state(ROOT, skip=(CONFIG, "python/crossings.py"))
 
 
 # TABLE
@@ -311,14 +248,6 @@ def number(value):
     if float(value).is_integer() and abs(value) < 1e6:
         return str(int(value))
     return f"{value:.3g}"
-
-
-def list_table(headings, body):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + body:
-        for position, cell in enumerate(row):
-            lines.append(("   * - " if position == 0 else "     - ") + (cell or " "))
-    return lines + [""]
 
 
 def whole_cell(runs, row):
@@ -354,9 +283,6 @@ def write_table(signed, corners, rows, sweep, runs, started, seconds, jobs, stat
     whole_misses = [(run, name) for run in runs if run.bench in WHOLE for name in run.missed]
     block_misses = [run for run in runs if run.bench in BLOCKS and run.missed]
     sources = sorted({run.source for run in runs if run.source})
-    commit, changed = state
-    built = f"commit {commit}" + (f" with uncommitted changes in {', '.join(changed)}"
-                                  if changed else "")
     passives = {corner["name"]: f"{corner.get('res', 'typ')}, {corner.get('cap', 'typ')}"
                 for corner in corners}
 
@@ -384,8 +310,7 @@ def write_table(signed, corners, rows, sweep, runs, started, seconds, jobs, stat
         "Runs",
         "----",
         "",
-        f"The runs were made on {started:%Y-%m-%d} from {built}, and took "
-        f"{seconds / 60:.1f} minutes with {jobs} simulations at once, each on one thread.",
+        simruns.made(started, seconds, jobs, state),
         "",
         "Every run is one ``signoff sim benches/crossings.toml BENCH --corner CORNER -j 1`` "
         "with its own folder under build/crossings/, and the tool sets the corner's models, "
@@ -470,20 +395,19 @@ def write_table(signed, corners, rows, sweep, runs, started, seconds, jobs, stat
 
 # MAIN
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        description="Run the block testbenches and the whole circuit's function, op, loop and "
-                    f"startup benches at the corners of {CONFIG}, and write {DOC}.")
-    parser.add_argument("--jobs", type=int, default=MOST_JOBS,
-                        help=f"simulations at once, 1 to {MOST_JOBS}")
-    options = parser.parse_args(argv)
-    if not 1 <= options.jobs <= MOST_JOBS:
-        parser.error(f"--jobs must be 1 to {MOST_JOBS}")
-    for tool in ("signoff", "ngspice", "git"):
-        if shutil.which(tool) is None:
-            raise SystemExit(f"{tool} is not on the PATH")
+def progress(run):
+    state = f"FAILED ({run.problem})" if run.problem else (
+        f"missed {', '.join(run.missed)}" if run.missed else "done")
+    label = " ".join(part for part in (run.corner, run.bench, run.at) if part)
+    return f"{label}: {state}"
 
-    tables = load(CONFIG)
+
+def main(argv=None):
+    options = simruns.options(
+        "Run the block testbenches and the whole circuit's function, op, loop and startup "
+        f"benches at the corners of {CONFIG}, and write {DOC}.", argv)
+
+    tables = simruns.load(ROOT, CONFIG)
     corners = tables[-1].get("corner", [])
     if not corners:
         raise SystemExit(f"{CONFIG} names no corners")
@@ -503,18 +427,7 @@ def main(argv=None):
     except Exception as error:  # the op runs then build their own tables, or fail
         print(f"gm/ID tables not built ahead: {type(error).__name__}: {error}", flush=True)
 
-    def execute(run):
-        try:
-            simulate(run, rows)
-        except Exception as error:  # a crash marks its run, and the table is still written
-            run.fail(f"{type(error).__name__}: {error}")
-        state_text = f"FAILED ({run.problem})" if run.problem else (
-            f"missed {', '.join(run.missed)}" if run.missed else "done")
-        label = " ".join(part for part in (run.corner, run.bench, run.at) if part)
-        print(f"{label}: {state_text}", flush=True)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        list(pool.map(execute, runs))
+    simruns.run_all(runs, options.jobs, lambda run: simulate(run, rows), progress)
 
     seconds = time.monotonic() - clock
     signed = [corner["name"] for table in tables[:-1] for corner in table.get("corner", [])]

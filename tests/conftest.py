@@ -25,3 +25,40 @@ def cases(tmp_path_factory):
     if probe.returncode != 0 or not (tree / "ngspice" / "noise_probe.raw").exists():
         raise RuntimeError("ngspice could not run ngspice/noise_probe.cir:\n" + probe.stdout + probe.stderr)
     return tree
+
+
+# SIGNOFF OUTPUT, in the form signoff sim writes it
+HEADER = "row,where,value,unit,netlist\n"
+NETLISTS = "Not a sign-off. Schematic of pdctl, bias, core, divider; runs in build/x/spec"
+
+# two corners of a configuration
+TWO_CORNERS = """\
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 85
+"""
+
+# the core's entry once it is drawn
+CORE_LAYOUT = """\
+[[cell]]
+name = "core"
+layout = "build/gds/core.gds"
+parasitics = "c"
+"""
+
+
+@pytest.fixture
+def project_tree(tmp_path, monkeypatch):
+    """A project folder with signoff/ and doc/, and every tool found on the PATH."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "doc").mkdir()
+    monkeypatch.setattr(shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    return tmp_path

@@ -1,10 +1,13 @@
 import csv
 import datetime
+import subprocess
 
 import numpy as np
 import pytest
 
 import compare
+import simruns
+from conftest import CORE_LAYOUT, HEADER, NETLISTS, TWO_CORNERS
 
 EXTRACTED, SCHEMATIC, MILLER = compare.SOURCES
 CORNERS = ["tt", "ss_hot"]
@@ -15,8 +18,6 @@ ROWS = {
              "at": {"vout": VOUTS}},
     "settle": {"name": "settling", "figure": "settle.ts_ns", "max": 300, "unit": "ns"},
 }
-HEADER = "row,where,value,unit,netlist\n"
-NETLISTS = "Not a sign-off. Schematic of pdctl, bias, core, divider; runs in build/x/spec"
 
 # TOOL OUTPUT, in the form signoff sim prints it
 LOOP_STDOUT = "\n".join([
@@ -84,11 +85,7 @@ cells = ["bias", "core"]
 schematic = "spice/{cell}.spice"
 
 # The core is drawn
-[[cell]]
-name = "core"
-layout = "build/gds/core.gds"
-parasitics = "c"
-
+""" + CORE_LAYOUT + """
 [[cell]]
 name = "bias"
 layout = "build/gds/bias.gds"
@@ -335,22 +332,7 @@ def test_csv_holds_the_curves_and_margins(tmp_path, monkeypatch):
 
 # WHOLE SCRIPT ON A STAND-IN TOOL
 
-LIMITS = """\
-kind = "models"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 3.0
-temp = 85
-
+LIMITS = 'kind = "models"\nkit = "ihp-sg13g2"\n\n' + TWO_CORNERS + """
 [[spec]]
 name = "ground_rejection"
 figure = "ground.rej_db"
@@ -373,7 +355,6 @@ unit = "ns"
 
 
 def project(root):
-    (root / "signoff").mkdir()
     (root / "signoff" / "x.limits.toml").write_text(LIMITS)
     (root / "signoff" / "cesdriveamp.toml").write_text(CONFIG_TEXT)
     (root / "spice").mkdir()
@@ -382,14 +363,13 @@ def project(root):
     (root / "spice" / "stage2.spice").write_text(STAGE2)
     (root / "spice" / "stage2_miller.spice").write_text(
         STAGE2.replace("XCc1 out cn", "XCc1 out cz"))
-    (root / "doc").mkdir()
 
 
 def stand_in(root, broken):
     """Answers signoff sim as the tool would, and git with a commit and a clean tree."""
     def run(command, cwd, capture_output, text):
         if command[0] == "git":
-            return compare.subprocess.CompletedProcess(command, 0, "abc1234\n", "")
+            return subprocess.CompletedProcess(command, 0, "abc1234\n", "")
         config, bench, corner = command[2], command[3], command[5]
         out = root / command[command.index("--out") + 1]
         source = config.split("/")[-1].removesuffix(".toml")
@@ -416,25 +396,25 @@ def stand_in(root, broken):
         if (source, corner, bench) == broken:
             stdout = (f"{bench} {corner}: ngspice: exit code 1; see run.log\n"
                       f"row {ROWS[bench]['name']}, not measured: 1 of 1 runs gave no value\n")
-            return compare.subprocess.CompletedProcess(command, 1, stdout + netlists, "")
+            return subprocess.CompletedProcess(command, 1, stdout + netlists, "")
         stdout = "\n".join([f"{bench} {corner} {level}".strip() + ": out_dc=1.647"
                             for level in levels] +
                            [f"row {ROWS[bench]['name']}, met on the schematic: 1 at {corner}",
                             f"Not a sign-off. {netlists}; runs in {out}/spec"])
-        return compare.subprocess.CompletedProcess(command, 0, stdout, "")
+        return subprocess.CompletedProcess(command, 0, stdout, "")
     return run
 
 
 @pytest.mark.parametrize("broken", [None, ("miller", "ss_hot", "settle")])
-def test_script_exit_follows_the_runs(tmp_path, monkeypatch, broken):
-    project(tmp_path)
-    monkeypatch.setattr(compare, "ROOT", tmp_path)
+def test_script_exit_follows_the_runs(project_tree, monkeypatch, broken):
+    root = project_tree
+    project(root)
+    monkeypatch.setattr(compare, "ROOT", root)
     monkeypatch.setattr(compare, "CONFIG", "signoff/cesdriveamp.toml")
-    monkeypatch.setattr(compare.shutil, "which", lambda tool: f"/usr/bin/{tool}")
-    monkeypatch.setattr(compare.subprocess, "run", stand_in(tmp_path, broken))
+    monkeypatch.setattr(simruns.subprocess, "run", stand_in(root, broken))
     status = compare.main(["--jobs", "1"])
-    text = (tmp_path / compare.DOC).read_text()
-    margins = tmp_path / compare.OUT / "phase_margin.csv"
+    text = (root / compare.DOC).read_text()
+    margins = root / compare.OUT / "phase_margin.csv"
     if broken:
         assert status == 1
         assert "the settle run of the schematic Miller twin failed (bench says: ngspice" in text
@@ -444,5 +424,5 @@ def test_script_exit_follows_the_runs(tmp_path, monkeypatch, broken):
         assert "Failed runs" not in text
         assert "rejects a 1 MHz ripple on vss by 12.0 dB more" in text
         assert margins.read_text().count("\n") == 1 + 3 * 2 * 3
-        assert (tmp_path / "build/compare/miller/core.spice").read_text().startswith(
+        assert (root / "build/compare/miller/core.spice").read_text().startswith(
             ".include ../../../spice/stage1.spice\n.include ../../../spice/stage2_miller.spice")

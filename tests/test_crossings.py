@@ -3,6 +3,7 @@ import datetime
 import pytest
 
 import crossings
+from conftest import HEADER, NETLISTS
 
 LOOP_ROWS = [
     {"name": "phase_margin", "figure": "loop.pm_deg", "min": 60, "unit": "deg",
@@ -14,22 +15,20 @@ OP_ROWS = [{"name": "headroom", "figure": "op.margin_mv", "min": 50, "unit": "mV
 STARTUP_ROWS = [{"name": "startup", "figure": "startup.wake_us", "max": 10, "unit": "us",
                  "at": {"tramp": [1e-8, 1e-6, 1e-4]}}]
 ROWS = OP_ROWS + LOOP_ROWS + STARTUP_ROWS
-SOURCE = "Not a sign-off. Schematic of pdctl, bias, core, divider; runs in build/x/spec"
-HEADER = "row,where,value,unit,netlist\n"
 
 # TOOL OUTPUT, in the form signoff sim prints it
 LOOP_MET = "\n".join([
     "loop ff_hot_low vout=0.3: out_dc=0.29662, pm_deg=76.564, gm_db=17.094, crossings=1",
     "row phase_margin, met on the schematic: 76.5639 deg (at least 60) at ff_hot_low vout=0.3",
     "row unity_crossings, met on the schematic: 1 (at most 1) at ff_hot_low vout=0.3",
-    SOURCE,
+    NETLISTS,
 ])
 LOOP_VALUES = HEADER + ("phase_margin,ff_hot_low vout=0.3,76.5639,deg,schematic\n"
                         "unity_crossings,ff_hot_low vout=0.3,1.0,,schematic\n")
 OP_MISSED = "\n".join([
     "op ff_hot_low: margin_mv=-20.3",
     "row headroom, missed on the schematic: -20.3 mV (at least 50) at ff_hot_low",
-    SOURCE,
+    NETLISTS,
 ])
 OP_VALUES = HEADER + "headroom,ff_hot_low,-20.3,mV,schematic\n"
 STARTUP_STALLED = "\n".join([
@@ -39,7 +38,7 @@ STARTUP_STALLED = "\n".join([
     "row startup, not measured: 1 of 1 runs gave no value: at ff_hot_low tramp=1e-06, "
     "ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.60058e-05, timestep = 2.5e-20: "
     "trouble with node \"pd\", tran simulation(s) aborted and 1 more; see build/x/run.log",
-    SOURCE,
+    NETLISTS,
 ])
 
 # BIAS TESTBENCH LOG
@@ -110,7 +109,7 @@ def test_unmeasured_row_fails_without_convergence_words():
                                    "note: the corner has no hbt key",
                                    "row headroom met 121 mV"])
 def test_unparsed_stdout_line_fails(extra):
-    run = whole("op", OP_MISSED.replace(SOURCE, extra + "\n" + SOURCE), OP_VALUES)
+    run = whole("op", OP_MISSED.replace(NETLISTS, extra + "\n" + NETLISTS), OP_VALUES)
     assert run.problem == f"unparsed line: {extra}"
 
 
@@ -263,19 +262,17 @@ def test_table_of_runs_never_made_says_so():
 
 # MAIN
 
-def test_main_writes_the_table_then_fails(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "doc").mkdir()
-    (tmp_path / "signoff" / "base.toml").write_text(
+def test_main_writes_the_table_then_fails(project_tree, monkeypatch):
+    root = project_tree
+    (root / "benches").mkdir()
+    (root / "signoff" / "base.toml").write_text(
         '[[spec]]\nname = "headroom"\nfigure = "op.margin_mv"\nmin = 50\nunit = "mV"\n')
-    (tmp_path / crossings.CONFIG).write_text(
+    (root / crossings.CONFIG).write_text(
         'include = "signoff/base.toml"\n[[corner]]\nname = "ff_hot_low"\nprocess = "ff"\n'
         'vdd = 3.0\ntemp = 85\n')
-    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "ROOT", root)
     monkeypatch.setattr(crossings, "build_tables", lambda corners, jobs: None)
     monkeypatch.setattr(crossings, "source_state", lambda: ("abc1234", []))
-    monkeypatch.setattr(crossings.shutil, "which", lambda tool: f"/bin/{tool}")
 
     def simulate(run, rows):
         if run.bench not in crossings.BLOCKS:
@@ -288,7 +285,7 @@ def test_main_writes_the_table_then_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(crossings, "simulate", simulate)
     assert crossings.main(["--jobs", "1"]) == 1
-    text = (tmp_path / crossings.DOC).read_text()
+    text = (root / crossings.DOC).read_text()
     assert "- ff_hot_low: the op run failed (did not converge" in text
     assert "Of 4 runs, 0 gave their figures and 4 failed." in text
     assert "- ff_hot_low: the pdctl run failed (no failure count in the log (exit 1))." in text

@@ -1,23 +1,12 @@
 import pytest
 
 import datasheet
+from conftest import CORE_LAYOUT, HEADER, TWO_CORNERS
 from datasheet import DatasheetError
 
 EXTRACTED = "core extracted, with bias, divider and pdctl from their netlists"
 
-CONFIG = """\
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 3.0
-temp = 85
-
+CONFIG = TWO_CORNERS + """
 [library]
 cells = ["bias", "core", "divider", "pdctl"]
 schematic = "spice/{cell}.spice"
@@ -52,16 +41,10 @@ min = 8
 unit = "MHz"
 """
 
-LAYOUT = """
-[[cell]]
-name = "core"
-layout = "build/gds/core.gds"
-parasitics = "c"
-"""
+LAYOUT = "\n" + CORE_LAYOUT
 
 # Worst first for noise, best first for bandwidth, so both orders are seen.
-VALUES = """\
-row,where,value,unit,netlist
+VALUES = HEADER + """\
 noise,tt vout=0.3,9.5,nV/rtHz,schematic
 noise,tt vout=1.65,9.6,nV/rtHz,schematic
 noise,tt vout=2.5,9.7,nV/rtHz,schematic
@@ -173,7 +156,7 @@ def test_missing_values_file_fails(tmp_path):
     (VALUES.replace("bandwidth,tt,15.9,MHz,", "bandwidth,tt,15.9,MHz,"
                                                 ",schematic,"), "fields"),
     (VALUES.replace("bandwidth,ss_hot,11.7,MHz", "bandwidth,ss_hot,11.7,kHz"), "changes unit"),
-    ("row,where,value,unit,netlist\n", "no values"),
+    (HEADER, "no values"),
 ])
 def test_garbled_values_fail(tmp_path, text, message):
     path = tmp_path / "values.csv"
