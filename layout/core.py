@@ -1,3 +1,4 @@
+import datetime
 import math
 import os
 import re
@@ -644,7 +645,8 @@ for text, band in LABELS.items():
 
 output = ROOT / "build/gds/core.gds"
 output.parent.mkdir(parents=True, exist_ok=True)
-LIBRARY.write_gds(output)
+# a fixed time stamp, so the same netlists always give the same file
+LIBRARY.write_gds(output, timestamp=datetime.datetime(2026, 1, 1))
 (left, bottom), (right, top) = TOP.cell.bounding_box()
 print(f"{output.relative_to(ROOT)}: {right - left:.2f} x {top - bottom:.2f} um, "
       f"{(right - left) * (top - bottom):.0f} um2")

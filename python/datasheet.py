@@ -719,14 +719,20 @@ def plot_ground(plotter, spec_folder, corners):
     figure, (axis,) = plotter.figure()
     for corner, (_, frequency, rejection) in product:
         axis.semilogx(frequency, rejection, color=COLOURS.get(corner), label=corner)
+    # the comparison's own extracted and schematic curves repeat the solid ones, so only
+    # the Miller twin is drawn from it
+    twins = [twin for twin in twins if "miller" in twin[1].name]
     for label, _, frequency, rejection in twins:
-        axis.semilogx(frequency, rejection, linestyle=":", label=label)
+        corner = next((name for name in corners if label.endswith("_" + name)), None)
+        axis.semilogx(frequency, rejection, linestyle=":", color=COLOURS.get(corner),
+                      label=f"Miller twin, {corner}" if corner else label)
     axis.axvline(1e6, color="black", linewidth=0.6)
     axis.set_xlabel("ripple frequency on vss (Hz)")
     axis.set_ylabel("rejection, input-referred (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
-    return plotter.save(figure, "datasheet_ground.png"), bool(product), [path for _, path, _, _ in twins]
+    paths = sorted({path for _, path, _, _ in twins})
+    return plotter.save(figure, "datasheet_ground.png"), bool(product), paths
 
 
 def plot_startup(plotter, folder, corners):
@@ -782,9 +788,12 @@ MODEL_PAIRS = [("bw_mhz", "bandwidth", "closed-loop bandwidth (MHz)"),
 def plot_model(plotter, spec_folder, corners, rows):
     printed = {}
     for corner in corners:
-        log = spec_folder / "model" / corner / "run.log"
-        if log.exists():
-            printed[corner] = read_printed(log)
+        # a command bench logs to command.log, a deck to run.log
+        for name in ("command.log", "run.log"):
+            log = spec_folder / "model" / corner / name
+            if log.exists():
+                printed[corner] = read_printed(log)
+                break
     if not printed:
         return plotter.skip("model against transistors",
                             f"the run has no folder {shown(spec_folder / 'model')}")
@@ -1057,8 +1066,9 @@ def make_figures(plotter, spec_folder, corners, rows, config, record, startup_fo
                          "the run folders.")
         if twin_paths:
             shown = ", ".join(str(path.relative_to(ROOT)) for path in twin_paths)
-            parts.append(f"Dotted: the comparison with a Miller-compensated twin ({shown}, "
-                         "written by python/compare.py, whose labels give each curve's source).")
+            parts.append(f"Dotted: a Miller-compensated twin of the output stage, simulated "
+                         f"from its netlist with the core's other devices from theirs ({shown}, "
+                         "written by make compare, see doc/compare.rst).")
         else:
             parts.append("The Miller twin is missing because build/compare/ holds no CSV.")
         parts.append("The kit's extraction gives the input pair's N-well no capacitance to the "
