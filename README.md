@@ -62,6 +62,8 @@ missed noise stretch row listed, since stretch rows gate nothing.
 | noise, stretch | at most 10 nV/rtHz | 11.4 nV/rtHz, missed | ss_hot, vout 2.5 V |
 | ground rejection, stretch | at least 40 dB | 44.1 dB | ss_hot |
 | model bandwidth against the transistors | at most 10 % | 5.6 % | ff_cold |
+| model settling of the 1 V step, stretch | reported | 113 ns | ss_hot |
+| model SINAD of the long record, stretch | reported | 70.9 dB | ss_hot (make model-record) |
 
 The project adds rows of its own: gain margin (13.2 dB worst), a single unity crossing of the
 loop gain, headroom of every core device (83 mV worst), power-down currents with out held at
