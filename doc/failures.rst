@@ -146,3 +146,24 @@ The tail-ratio and tail-ratio-model faults rebuild the core's GDS at the same ti
 kit's PCell library loads through one fixed file in /tmp (bondpad_code_pre.py). Two paired
 builds failed with FileNotFoundError in 2 of 10 tries. ``make layout`` now runs the script
 under flock, so builds on one machine take turns.
+
+Noise stretch at the hot corner
+-------------------------------
+
+The noise stretch row (10 nV/rtHz) is missed at ss_hot with out at 2.5 V: 11.4 nV/rtHz with the
+core extracted, 11.9 on the schematic. The stage-1 sinks give about 42 % of the noise power,
+because their gm exceeds the pair's. We made two attempts on the schematic core
+(``signoff sim ... noise --corner ss_hot --at vout=2.5`` and the op bench at ss_hot, ss_cold,
+ff_hot_low and fs_hot_low, not kept):
+
+- Sinks at half the width with the bias unchanged gave 9.8 nV/rtHz, but the sinks then carry
+  half the current, the folded cascode starves, and the PMOS cascode XMpb falls out of
+  saturation (-10.5 mV at fs_hot_low, 17.9 mV at ss_hot).
+- The sink unit at half the width everywhere on vbn (the sinks and the bias block's vbn diode
+  and sink copies), so the current stays and gm/ID falls, gave only 11.5 nV/rtHz. The sinks'
+  headroom fell to 38.8 mV at ss_cold and the output no longer reached 2.5 V at the hot fast
+  crossings.
+
+A third route, source degeneration of the sinks with rppd, needs about 0.2 V more at cn for the
+same current, and cn was already lowered by 35 mV for the hot fast-NMOS crossings. We kept the
+design and the stretch row stays missed. It gates nothing.
