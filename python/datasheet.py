@@ -18,7 +18,8 @@ import numpy as np
 from loopgain import margins
 from noise import read_noise
 from settling import window_mean
-from spicedata import SpiceDataError, read_wrdata
+import post_settle
+from spicedata import SpiceDataError, read_parameters, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/cesdriveamp.toml")
@@ -642,21 +643,12 @@ def plot_noise(plotter, spec_folder, corners):
     return plotter.save(figure, "datasheet_noise.png")
 
 
-def read_parameters(path):
-    values = {}
-    for line in path.read_text(encoding="ascii").splitlines():
-        key, equals, text = line.partition("=")
-        if equals:
-            values[key.strip()] = float(text)
-    return values
-
-
 def plot_settle(plotter, spec_folder, corners):
     found = []
     for corner, folder in corner_folders(spec_folder, "settle", corners):
         if not (folder / "settle.txt").exists() or not (folder / "settle.par").exists():
             return plotter.skip("1 V step", f"settle.txt or settle.par is missing in {shown(folder)}")
-        parameters = read_parameters(folder / "settle.par")
+        parameters = post_settle.read_parameters(folder / "settle.par")
         time_axis, vectors = read_wrdata(folder / "settle.txt", names=["v(out)"],
                                          scale_name="time")
         found.append((corner, parameters, time_axis, vectors["v(out)"]))
@@ -747,7 +739,7 @@ def plot_startup(plotter, folder, corners):
                         or "branch" in name.lower()), None)
         if "v(out)" not in vectors or current is None:
             raise DatasheetError(f"{run / 'startup.txt'}: expected v(out) and the supply current")
-        found.append((corner, read_parameters(run / "startup.par"), time_axis,
+        found.append((corner, read_parameters(run / "startup.par", {"tramp", "tpd"}), time_axis,
                       vectors["v(out)"], vectors[current]))
     figure, (out_axis, current_axis) = plotter.figure(2, 2.6)
     for corner, parameters, time_axis, out, current in found:

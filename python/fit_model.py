@@ -9,7 +9,7 @@ import numpy as np
 from loopgain import margins
 from noise import read_noise
 from settling import window_mean
-from spicedata import SpiceDataError, parse_number, read_wrdata
+from spicedata import SpiceDataError, read_parameters, read_wrdata
 
 BETA = 0.25  # divider ratio, three Rf units over one Rg unit
 SAMPLING = 10e-12  # F, the sampling capacitor of the kick bench, the only load there
@@ -142,29 +142,6 @@ def fit_loop(frequency, loop, span=SPAN):
 # OPERATING POINT AND OFFSET
 
 OPERATING_KEYS = ("idd", "idivider", "out", "in_low", "in_high", "out_low", "out_high")
-
-
-def read_values(path, keys):
-    try:
-        lines = Path(path).read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise SpiceDataError(f"{path}: file is missing") from None
-    except UnicodeDecodeError:
-        raise SpiceDataError(f"{path}: file is not plain text") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        key, equals, text = (part.strip() for part in line.partition("="))
-        if not equals or key not in keys:
-            raise SpiceDataError(f"{path}:{number}: expected one of {', '.join(keys)} = number")
-        if key in values:
-            raise SpiceDataError(f"{path}:{number}: {key} given twice")
-        values[key] = parse_number(text, f"{path}:{number}")
-    missing = [key for key in keys if key not in values]
-    if missing:
-        raise SpiceDataError(f"{path}: no {', '.join(missing)}")
-    return values
 
 
 def fit_operating(values):
@@ -317,7 +294,7 @@ def fit(folder):
         raise ValueError(f"{folder / 'loop.txt'}: loop gain t must be complex")
     linear, crossover, error = fit_loop(frequency, vectors["t"])
 
-    operating = fit_operating(read_values(folder / "operating.par", OPERATING_KEYS))
+    operating = fit_operating(read_parameters(folder / "operating.par", OPERATING_KEYS))
 
     step_time, step_vectors = read_wrdata(folder / "steps.txt", names=["v(out)"], scale_name="time")
     kick_time, kick_vectors = read_wrdata(folder / "kick.txt", names=["v(out)"], scale_name="time")

@@ -3,7 +3,8 @@ import sys
 
 from post import run, run_folder
 from settling import settling_time, tail, window_mean
-from spicedata import SpiceDataError, read_wrdata, parse_number
+import spicedata
+from spicedata import SpiceDataError, read_wrdata
 
 USAGE = """\
 The settle bench steps the output up at rise_edge and down at fall_edge and
@@ -38,25 +39,7 @@ LEVEL_TOLERANCE = 5e-3  # V
 
 
 def read_parameters(path):
-    try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except FileNotFoundError:
-        raise SpiceDataError(f"{path}: file is missing") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        key, equals, text = (part.strip() for part in line.partition("="))
-        if not equals or key not in KEYS | OPTIONAL:
-            raise SpiceDataError(f"{path}:{number}: expected one of "
-                                 f"{', '.join(sorted(KEYS | OPTIONAL))} = number")
-        if key in values:
-            raise SpiceDataError(f"{path}:{number}: {key} given twice")
-        values[key] = parse_number(text, f"{path}:{number}")
-    missing = KEYS - set(values)
-    if missing:
-        raise SpiceDataError(f"{path}: no {', '.join(sorted(missing))}")
-    return values
+    return spicedata.read_parameters(path, KEYS, OPTIONAL)
 
 
 def main(argv):

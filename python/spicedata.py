@@ -53,6 +53,26 @@ def _read_lines(path):
     return lines
 
 
+def read_parameters(path, required, optional=()):
+    """Read a bench's "name = number" file, such as settle.par."""
+    allowed = set(required) | set(optional)
+    values = {}
+    for number, line in enumerate(_read_lines(path), start=1):
+        if not line.strip():
+            continue
+        key, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or key not in allowed:
+            raise SpiceDataError(f"{path}:{number}: expected one of "
+                                 f"{', '.join(sorted(allowed))} = number")
+        if key in values:
+            raise SpiceDataError(f"{path}:{number}: {key} given twice")
+        values[key] = parse_number(text, f"{path}:{number}")
+    missing = set(required) - set(values)
+    if missing:
+        raise SpiceDataError(f"{path}: no {', '.join(sorted(missing))}")
+    return values
+
+
 def _check_scale(path, name, scale, min_points):
     if len(scale) < min_points:
         raise SpiceDataError(
