@@ -36,14 +36,15 @@ Bpair fpair 0 v = max(v(xcore.cn) - v(xcore.x1.tail), v(xcore.x1.cnd) - v(xcore.
 Bsub fsub 0 v = max(-v(xcore.cn), -v(xcore.x1.cnd))
 
 * JUNCTION REPLICAS
-* Copies of one device of each kind outside the circuit, with the kit's own junction areas.
+* Copies of one device of each kind outside the circuit, sized as in stage1, with the kit's own
+* junction areas.
 * The driven terminal also drives the gate, so the channel stays off and only the junction
 * conducts. Their currents are what the circuit's junctions carry at the same forward bias.
 Epair npair 0 fpair 0 1
 XRpair npair npair 0 0 sg13_hv_pmos w=800u l=1u ng=80
 Esub nsub 0 fsub 0 -1
 XRsink nsub nsub 0 0 sg13_hv_nmos w=400u l=4u ng=40
-XRcasc 0 nsub nsub 0 sg13_hv_nmos w=100u l=0.45u ng=10
+XRcasc 0 nsub nsub 0 sg13_hv_nmos w=100u l=0.45u ng=16
 
 .option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-12
 * KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
