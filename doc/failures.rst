@@ -71,7 +71,7 @@ Bias targets missed at the corners
 The bias block bench asks for the 0.45 V kept across the PMOS sources to hold between 0.39 and
 0.51 V, and for at least 0.42 V across the stage-1 mirror. Both are a bias current times a
 resistor, so they rise with temperature, by about 36 % from -40 to 85 C at one process, while
-the window allows about 23 %. Over the locked corners the source voltage spans 0.38 to 0.52 V,
+the window allows about 23 %. In the bias block testbench, over the locked corners the source voltage spans 0.38 to 0.52 V,
 and over the crossings 0.385 V (ff_cold_wcs) to 0.550 V (ss_hot_bcs). The mirror voltage falls
 to 0.39 V at the cold crossings and at ss_cold.
 
@@ -91,7 +91,7 @@ its 70 uA budget. Moving one source unit and one sink unit (10 uA) to absorb the
 back to 61 uA at tt, but the crossings then showed 80 uA at ss_hot_bcs, where the reference
 current peaks (hot, low rppd sheet resistance). The vbpc and vbnc branches now run at half a unit
 (5 uA) with resistors twice as long, so their voltages are unchanged. The block takes 50.6 uA at
-tt and 66.7 uA at worst (ss_hot_bcs).
+tt and 66.7 uA at worst (ss_hot_bcs), from the bias block testbench run by ``make crossings``.
 
 NMOS cascode out of saturation at the hot crossings
 ---------------------------------------------------
@@ -116,7 +116,7 @@ The first drawing of the core cut the finger count from 641 to 219, with 25 um f
 up the extracted runs. That broke the 10 um limit of the hv model cards again. The netlists went
 back to 10 um fingers or less (569 fingers) and the layout script, which reads the finger counts
 from the netlists, was reworked to draw them. The extracted runs are about 15 times slower than
-the schematic ones (settle at tt: 57 s against 3.9 s).
+the schematic ones (settle at tt: 57 s against 3.9 s, ``signoff sim ... settle --corner tt``).
 
 Start-up chain stalled with the kick disabled
 ---------------------------------------------
@@ -127,7 +127,8 @@ happened to the intact circuit at tt. The inner nodes of the ten-device pull-up 
 10 um each) swung to -4.8 V while the supply ramped, a wave that ran down the chain over 200 ns.
 No physical path pulls those nodes below vss, so we read it as an artefact of the quasi-static
 charge model on long channels. The pull-up is now one device of 0.3 um by 100 um with the same
-current (1.753 mA supply current at tt before and after), and the start-up bench carries 1 pF of
+current (1.753 mA supply current at tt before and after, ``signoff sim ... current --corner tt`` on
+the schematic core), and the start-up bench carries 1 pF of
 pin capacitance on pd. The start-up row is met at every corner and the kick fault fails it at
 every corner (``signoff run signoff/cesdriveamp.toml --only faults``).
 
@@ -167,3 +168,15 @@ ff_hot_low and fs_hot_low, not kept):
 A third route, source degeneration of the sinks with rppd, needs about 0.2 V more at cn for the
 same current, and cn was already lowered by 35 mV for the hot fast-NMOS crossings. We kept the
 design and the stretch row stays missed. It gates nothing.
+
+Extracted runs stalled in the sparse solver
+-------------------------------------------
+
+With the core extracted, the first full sign-off run took 21 min, 13 of them in one run
+(settle_high at ss_cold), which left 145 ns of settling but crawled from the start. Its
+iteration count matched the settle bench's, yet every iteration took four times longer,
+because Sparse 1.3 refactored the 600-finger matrix at every step. The transient and AC benches
+now set ``.option klu``: the same run took 37 s and gave the same settling figure to the last
+digit, and the whole sign-off run takes about 7 min. The noise bench keeps Sparse 1.3, because
+KLU breaks .noise.
+

@@ -75,7 +75,7 @@ The kit's extraction gives no N-well to substrate capacitance, so the input pair
 sits on the pair's common source (tail), has no coupling to vss in these runs. The well is
 3390 um2 with a 294 um edge, roughly 0.5 pF at typical junction figures (an estimate, not a
 kit value). A schematic copy with 0.5 pF from tail to vss changed the ground rejection by under
-0.01 dB at tt and ss_hot, because ripple on tail is common to both halves of the pair.
+0.01 dB at tt and ss_hot (`signoff sim ... ground`, not kept), because ripple on tail is common to both halves of the pair.
 
 ## Model
 
