@@ -177,6 +177,6 @@ With the core extracted, the first full sign-off run took 21 min, 13 of them in 
 iteration count matched the settle bench's, yet every iteration took four times longer,
 because Sparse 1.3 refactored the 600-finger matrix at every step. The transient and AC benches
 now set ``.option klu``: the same run took 37 s and gave the same settling figure to the last
-digit, and the whole sign-off run takes about 7 min. The noise bench keeps Sparse 1.3, because
+digit, and the spec check of the sign-off run takes about 6 min. The noise bench keeps Sparse 1.3, because
 KLU breaks .noise.
 
