@@ -6,11 +6,23 @@ PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gmid blocks layout model model-record rules plot table crossings compare datasheet pytest signoff test clean
+.PHONY: all setup gmid blocks layout model model-record rules plot table crossings compare datasheet pytest signoff test clean
 
 all: gmid layout table
 
-gmid:
+# PYTHON PACKAGES
+# Installed into each Python that runs a script, once per build folder.
+setup: build/setup.stamp
+
+build/setup.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
+	$(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check numpy gdstk
+	$(KLAYOUT_PYTHON) -c "import klayout" 2>/dev/null \
+	  || $(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check klayout
+	touch $@
+
+gmid: setup
 	$(PYTHON) python/gmid.py build
 
 # BLOCK TESTBENCHES
@@ -26,7 +38,7 @@ blocks:
 # CORE LAYOUT
 # The kit's PCell library loads through one fixed file in /tmp, so two builds at once (two
 # faults that rebuild the layout) can break each other. The lock runs them in turn.
-layout:
+layout: setup
 	flock /tmp/cesdriveamp-pcell.lock $(KLAYOUT_PYTHON) layout/core.py
 
 # VERILOG-A MODEL
@@ -37,7 +49,7 @@ build/cesdriveamp.osdi: model/cesdriveamp.va
 	openvaf model/cesdriveamp.va -o build/cesdriveamp.osdi
 
 # LONG MODEL RECORD, recorded and not part of the test
-model-record: model layout
+model-record: setup model layout
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	  MODEL_RECORD=1 signoff sim $(CONFIG) model --corner $$corner --out build/model_record/$$corner \
 	    | grep -v "^Not a sign-off"; \
@@ -67,11 +79,11 @@ compare: layout
 datasheet: layout model
 	$(PYTHON) python/datasheet.py
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails, so one log shows every verdict.
-signoff: layout model
+signoff: setup layout model
 	@status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \
