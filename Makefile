@@ -2,6 +2,7 @@ CONFIG := signoff/cesdriveamp.toml
 CORE_CONFIG := signoff/core.toml
 BENCHES := function current startup closed loop settle ground noise offset op kick model
 BLOCKS := divider pdctl bias
+DRAWN := core
 PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -35,11 +36,13 @@ blocks:
 	  grep -E "^(MISS|failures|[a-z_]+ = )" build/block_$$block.log || true; \
 	done
 
-# CORE LAYOUT
+# LAYOUT
 # The kit's PCell library loads through one fixed file in /tmp, so two builds at once (two
 # faults that rebuild the layout) can break each other. The lock runs them in turn.
 layout: setup
-	flock /tmp/cesdriveamp-pcell.lock $(KLAYOUT_PYTHON) layout/core.py
+	@for block in $(DRAWN); do \
+	  flock /tmp/cesdriveamp-pcell.lock $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; \
+	done
 
 # VERILOG-A MODEL
 model: build/cesdriveamp.osdi
