@@ -1,8 +1,9 @@
 CONFIG := signoff/cesdriveamp.toml
-CORE_CONFIG := signoff/core.toml
 BENCHES := function current startup closed loop settle ground noise offset op kick model
 BLOCKS := divider pdctl bias
 DRAWN := core
+# the whole circuit first, then one configuration a drawn block
+CONFIGS := $(CONFIG) signoff/core.toml
 PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -59,7 +60,9 @@ model-record: setup model layout
 	done
 
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/core.gds
+	@for block in $(DRAWN); do \
+	  $(PYTHON) layout/rules.py build/gds/$$block.gds || exit 1; \
+	done
 
 plot: layout
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
@@ -85,11 +88,12 @@ datasheet: layout model
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, so one log shows every verdict.
+# Every configuration runs even when one fails, so one log shows every verdict.
 signoff: setup layout model
 	@status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run $(CORE_CONFIG) || status=1; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 test: gmid blocks rules pytest signoff
