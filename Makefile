@@ -65,7 +65,7 @@ rules: layout
 	done
 
 plot: layout
-	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
+	$(PYTHON) layout/plot.py $(DRAWN:%=build/gds/%.gds) doc/layout.png
 
 # WHOLE CIRCUIT AT TT
 table: layout model
