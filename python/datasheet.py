@@ -28,7 +28,7 @@ OUT = Path("build/datasheet")
 DOC = Path("doc")
 COMPARE = Path("build/compare")
 PENDING = Path("signoff/pending")
-GDS = Path("build/gds/core.gds")
+GDS = Path("build/gds")
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 DECIBEL_VECTORS = {"gain", "rejection"}  # real vectors that closed.sp and ground.sp write in dB
@@ -819,19 +819,25 @@ def plot_model(plotter, spec_folder, corners, rows):
     return plotter.save(figure, "datasheet_model.png")
 
 
-def layout_size(path):
+def layout_sizes(folder, config):
+    """Width and height of each drawn block's top cell, None where its GDS is not built."""
     try:
         import gdstk
     except ImportError:
-        return None
-    if not path.exists():
-        return None
-    library = gdstk.read_gds(str(path))
-    tops = library.top_level()
-    if len(tops) != 1:
-        return None
-    (x0, y0), (x1, y1) = tops[0].bounding_box()
-    return x1 - x0, y1 - y0
+        gdstk = None
+    sizes = {}
+    for cell in config.get("cell", []):
+        if not cell.get("layout"):
+            continue
+        path = folder / f"{cell['name']}.gds"
+        sizes[cell["name"]] = None
+        if gdstk is None or not path.exists():
+            continue
+        tops = gdstk.read_gds(str(path)).top_level()
+        if len(tops) == 1:
+            (x0, y0), (x1, y1) = tops[0].bounding_box()
+            sizes[cell["name"]] = (x1 - x0, y1 - y0)
+    return sizes
 
 
 def read_pending(path):
@@ -955,8 +961,8 @@ def document(context):
                       "describe the files as they stand: "
                       + ", ".join(f"``{name}``" for name in record.changed) + ".")
     lines += characteristics_table(context["rows"], context["config"]) + [""]
-    note = ("Offset is the sigma of 30 mismatch samples at tt, untrimmed. Supply current is "
-            "given at tt only, as the specification asks.")
+    note = ("Offset is the sigma of 30 mismatch samples at each corner, untrimmed. Supply "
+            "current is given at tt only, as the specification asks.")
     if any(row.bench == "model" and not row.entries for row in context["rows"]):
         note += " The model rows stay empty until the run includes the bench named model."
     lines += wrap(note)
@@ -984,15 +990,24 @@ def document(context):
     lines += grid_table(context["grid"], context["rows"]) + [""]
 
     lines += heading("Layout", "-")
-    size = context["layout_size"]
-    if size is None:
-        lines += wrap("The core's GDS was not built when this page was generated, so its size "
-                      "is not given.")
+    sizes = context["layout_sizes"]
+    if not sizes:
+        lines += wrap("No block has a layout key in the configuration, so no block is drawn.")
     else:
-        lines += wrap(f"The core (both stages and the compensation capacitors) is {size[0]:.1f} by "
-                      f"{size[1]:.1f} um ({size[0] * size[1]:,.0f} um2), read from "
-                      "build/gds/core.gds. Bias, pdctl and the divider are not drawn.")
-    lines += image("core_layout.png", "The core's layout, drawn from the PDK's PCells.")
+        records = []
+        for name, size in sizes.items():
+            if size is None:
+                records.append((name, "not built", "", ""))
+            else:
+                records.append((name, f"{size[0]:.1f}", f"{size[1]:.1f}", f"{size[0] * size[1]:,.0f}"))
+        lines += wrap("Each block is drawn from the PDK's PCells by its own script under layout/, "
+                      "and its size is read from the top cell of build/gds/BLOCK.gds.")
+        lines += table(("Block", "Width (um)", "Height (um)", "Area (um2)"), records) + [""]
+        undrawn = [cell for cell in context["config"]["library"].get("cells", [])
+                   if cell not in sizes]
+        if undrawn:
+            lines += wrap(f"{join_words(undrawn).capitalize()} not drawn yet.")
+    lines += image("layout.png", "The drawn blocks, each from its own GDS.")
 
     lines += heading("Not met", "-")
     pending = context["pending"]
@@ -1121,7 +1136,7 @@ def main(argv=None):
                            startup_folder)
     context = dict(record=record, source=figure_source("closed", config), config=config,
                    rows=rows, figures=figures, grid=grid, grid_error=grid_error,
-                   layout_size=layout_size(ROOT / GDS), pending=read_pending(ROOT / PENDING),
+                   layout_sizes=layout_sizes(ROOT / GDS, config), pending=read_pending(ROOT / PENDING),
                    skipped=plotter.skipped)
     write_document(ROOT / DOC / "datasheet.rst", document(context))
 

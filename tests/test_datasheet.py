@@ -187,3 +187,16 @@ def test_startup_deck_writes_the_waveform_after_the_transient():
     assert lines[-2:] == ["meas tran x avg v(out)", ".endc"]
     with pytest.raises(DatasheetError, match="no tran"):
         datasheet.startup_deck("* title\n.control\nop\n.endc\n")
+
+
+def test_block_sizes_from_each_drawn_top_cell(tmp_path):
+    import gdstk
+    library = gdstk.Library()
+    cell = library.new_cell("divider")
+    cell.add(gdstk.rectangle((0, 0), (30, 12.5)))
+    library.write_gds(str(tmp_path / "divider.gds"))
+    config = {"cell": [{"name": "divider", "layout": "build/gds/divider.gds"},
+                       {"name": "bias", "layout": "build/gds/bias.gds"},
+                       {"name": "core"}]}
+    sizes = datasheet.layout_sizes(tmp_path, config)
+    assert sizes == {"divider": pytest.approx((30, 12.5)), "bias": None}
