@@ -1,5 +1,5 @@
 CONFIG := signoff/cesdriveamp.toml
-BENCHES := function current startup closed loop settle ground noise offset op kick model
+BENCHES := function current startup closed loop settle ground noise offset op kick model record
 BLOCKS := divider pdctl bias
 DRAWN := core
 # the whole circuit first, then one configuration a drawn block
@@ -52,10 +52,10 @@ build/cesdriveamp.osdi: model/cesdriveamp.va
 	@mkdir -p build
 	openvaf model/cesdriveamp.va -o build/cesdriveamp.osdi
 
-# LONG MODEL RECORD, recorded and not part of the test
+# LONG MODEL RECORD alone at every corner, the sign-off's bench named record
 model-record: setup model layout
 	@for corner in tt ss_hot ss_cold ff_cold; do \
-	  MODEL_RECORD=1 signoff sim $(CONFIG) model --corner $$corner --out build/model_record/$$corner \
+	  signoff sim $(CONFIG) record --corner $$corner --out build/model_record/$$corner \
 	    | grep -v "^Not a sign-off"; \
 	done
 

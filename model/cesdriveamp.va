@@ -28,7 +28,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     parameter real cout = 5e-12 from [0:inf);               // capacitance at out, the compensation's share, F
     parameter real low = 0.05 from [0:inf);                 // lowest output above vss, V
     parameter real high = 0.3 from [0:inf);                 // highest output below vdd, V
-    parameter real quiescent = 1e-3 from [0:inf);           // supply current without output current, A
+    parameter real quiescent = 1e-3 from [0:inf);           // supply current, output current included, A
 
     // Internal scaling: the first node carries the output target in volts over a fixed
     // 1 pF, and the output follower is stiff enough that its pole sits above 10 GHz
@@ -52,7 +52,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     endfunction
 
     real rfirst, gm, iup, idown, drive, ifirst;
-    real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom;
+    real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom, excess;
 
     analog begin
         // INPUT NOISE AND OFFSET
@@ -101,6 +101,10 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         I(out, vss) <+ cout * ddt(V(out, vss));
 
         // SUPPLY
-        I(vdd, vss) <+ quiescent;
+        // The output stage is class A, so the current it sources comes out of its standing
+        // current and the supply stays at quiescent. Only a source current above quiescent
+        // adds to the supply.
+        excess = isoft * softplus((ipos - quiescent) / isoft);
+        I(vdd, vss) <+ quiescent - ipos + excess;
     end
 endmodule

@@ -18,9 +18,9 @@ NOISE_BAND = (100.0, 1e6)  # Hz, where the input noise is fitted
 DIVIDER = ("*xdivider*", "rs")  # noise terms left out of the amplifier's own
 
 # Step and kick timing of circuit_steps.sp and circuit_kick.sp
-STEP_EDGES = (0.5e-6, 1.1e-6, 1.7e-6, 2.3e-6, 2.9e-6)  # up to 1.8, 2.5 V, down to 1.8, 0.8 V, end
-KICK_HIGH = (0.31e-6, 1.3e-6)  # out at 2.5 V, sampling capacitor from 0.3 V
-KICK_LOW = (1.81e-6, 2.8e-6)  # out at 0.3 V, sampling capacitor from 2.5 V
+STEP_EDGES = (0.1e-6, 0.5e-6, 0.9e-6, 1.3e-6, 1.7e-6)  # up to 1.8, 2.5 V, down to 1.8, 0.8 V, end
+KICK_HIGH = (0.11e-6, 0.6e-6)  # out at 2.5 V, sampling capacitor from 0.3 V
+KICK_LOW = (0.81e-6, 1.3e-6)  # out at 0.3 V, sampling capacitor from 2.5 V
 
 
 @dataclass
@@ -145,7 +145,11 @@ OPERATING_KEYS = ("idd", "idivider", "out", "in_low", "in_high", "out_low", "out
 
 
 def fit_operating(values):
-    """Offset, quiescent current and divider resistance from the loop bench's DC runs."""
+    """Offset, supply current and divider resistance from the loop bench's DC runs.
+
+    The output stage is class A and the divider's current comes out of its standing
+    current, so the whole supply current is the model's quiescent current.
+    """
     gain = (values["out_high"] - values["out_low"]) / (values["in_high"] - values["in_low"])
     if not 3.8 < gain < 4.2:
         raise ValueError(f"closed-loop DC gain {gain:.4g}, expected about 4: the DC runs are off")
@@ -153,7 +157,7 @@ def fit_operating(values):
         raise ValueError(f"supply current {values['idd']:.4g} A and divider current "
                          f"{values['idivider']:.4g} A do not fit together")
     vos = values["in_low"] - values["out_low"] / gain
-    return {"vos": float(vos), "quiescent": float(values["idd"] - values["idivider"]),
+    return {"vos": float(vos), "quiescent": float(values["idd"]),
             "rdivider": float(values["out"] / values["idivider"])}
 
 

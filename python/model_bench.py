@@ -10,20 +10,20 @@ from pathlib import Path
 import numpy as np
 
 import fit_model
-import model_record
 from loopgain import margins
 from noise import read_noise, readout
 from settling import settling_time, window_mean
-from spicedata import read_wrdata
+from spicedata import read_parameters, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "cesdriveamp.osdi"
-CIRCUIT = ["circuit_loop.sp", "circuit_closed.sp", "circuit_steps.sp", "circuit_kick.sp",
-           "circuit_noise.sp"]
+# Longest first, so that two workers end together.
+CIRCUIT = ["circuit_steps.sp", "circuit_fullscale.sp", "circuit_kick.sp", "circuit_loop.sp",
+           "circuit_noise.sp", "circuit_closed.sp"]
 MODEL = ["model_closed.sp", "model_loop.sp", "model_settle.sp", "model_steps.sp", "model_kick.sp",
-         "model_noise.sp"]
-WORKERS = 5
+         "model_fullscale.sp", "model_noise.sp"]
+WORKERS = 2
 TIMEOUT = 300  # s for one ngspice run
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|operating point off|start level off|no such command|"
@@ -35,6 +35,8 @@ SETTLE_EDGES = (1e-6, 2e-6)  # s, model_settle.sp
 SETTLE_WINDOW = 100e-9  # s, mean before each next edge
 KICK_WINDOW = 0.2e-6  # s
 KICKS = {"high": (fit_model.KICK_HIGH, 2.5), "low": (fit_model.KICK_LOW, 0.3)}
+FULLSCALE_EDGES = (0.1e-6, 0.6e-6, 1.1e-6)  # s, rise, fall and end of the full-scale steps
+SUPPLY_LEVELS = {"idd_low": 0.3, "idd": 1.65, "idd_high": 2.5}  # V at out
 
 class BenchError(Exception):
     pass
@@ -77,8 +79,14 @@ def run_deck(name, folder, header, netlist):
 
 
 def run_all(names, folder, header, netlist):
+    return run_jobs({name: (lambda name=name: run_deck(name, folder, header, netlist))
+                     for name in names})
+
+
+def run_jobs(jobs):
+    """Run named jobs on the workers and return their results by name."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_deck, name, folder, header, netlist) for name in names}
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -115,6 +123,29 @@ def settle(path):
     return max(rising, falling)
 
 
+def fullscale(path):
+    """Settling times of the full-scale rise and fall to 0.5 mV."""
+    time_, vectors = read_wrdata(path, names=["v(out)"], scale_name="time")
+    out = vectors["v(out)"]
+    rise, fall, _ = FULLSCALE_EDGES
+    common = dict(tolerance=TOLERANCE, window=SETTLE_WINDOW)
+    return {"rise": settling_time(time_, out, rise, end=fall, **common),
+            "fall": settling_time(time_, out, fall, **common)}
+
+
+def supply(folder):
+    """Supply current at out 0.3, 1.65 and 2.5 V, by output level."""
+    values = read_parameters(folder / "supply.par", ["idd_low", "idd_high", "out_low", "out_high"],
+                             ["idd"])
+    for name, level in (("out_low", 0.3), ("out_high", 2.5)):
+        if abs(values[name] - level) > 0.02:
+            raise BenchError(f"{folder / 'supply.par'}: {name} is {values[name]:.4g} V, "
+                             f"expected {level:g} V")
+    if "idd" not in values:
+        values["idd"] = read_parameters(folder / "operating.par", fit_model.OPERATING_KEYS)["idd"]
+    return {level: values[name] for name, level in SUPPLY_LEVELS.items()}
+
+
 def kick_recovery(path):
     """Recovery time of each kick, the whole window where the output misses four times the input."""
     time_, vectors = read_wrdata(path, names=["v(out)", "v(inp)"], scale_name="time")
@@ -146,15 +177,13 @@ def step_slopes(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Fit the Verilog-A model at one corner from transistor runs and compare it "
-                    "with them; run through signoff as the bench named model. With MODEL_RECORD=1 "
-                    "in the environment the long record runs as well.")
+                    "with them; run through signoff as the bench named model.")
     parser.parse_args(argv)
     started = time.monotonic()
 
     folder, header, netlist = environment()
     circuit_folder = folder / "circuit"
     model_folder = folder / "model"
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     # TRANSISTOR RUNS AND FIT
     times = run_all(CIRCUIT, circuit_folder, header, netlist)
@@ -174,8 +203,16 @@ def main(argv=None):
     model_loop = phase_margin(model_folder / "loop.txt")
     circuit_kick = kick_recovery(circuit_folder / "kick.txt")
     model_kick = kick_recovery(model_folder / "kick.txt")
-    # The kick bench's own figure is the slower of its two kicks, so that is compared.
-    kick_error = abs(max(model_kick.values()) - max(circuit_kick.values())) / max(circuit_kick.values())
+    kick_errors = {name: abs(model_kick[name] - circuit_kick[name]) / circuit_kick[name]
+                   for name in KICKS}
+    circuit_fullscale = fullscale(circuit_folder / "fullscale.txt")
+    model_fullscale = fullscale(model_folder / "fullscale.txt")
+    fullscale_errors = {name: abs(model_fullscale[name] - circuit_fullscale[name])
+                        / circuit_fullscale[name] for name in circuit_fullscale}
+    circuit_supply = supply(circuit_folder)
+    model_supply = supply(model_folder)
+    supply_errors = {level: abs(model_supply[level] - circuit_supply[level]) / circuit_supply[level]
+                     for level in circuit_supply}
     settle_time = settle(model_folder / "settle.txt")
     circuit_steps = step_slopes(circuit_folder / "steps.txt")
     model_steps = step_slopes(model_folder / "steps.txt")
@@ -185,12 +222,16 @@ def main(argv=None):
                ("bw_mhz", model_bw / 1e6), ("circuit_bw_mhz", circuit_bw / 1e6),
                ("pm_deg", model_loop.pm), ("circuit_pm_deg", circuit_loop.pm),
                ("settle_ns", settle_time * 1e9),
-               ("kick_error_pct", 100 * kick_error),
+               ("kick_error_pct", 100 * max(kick_errors.values())),
                ("kick_ns", max(model_kick.values()) * 1e9),
                ("circuit_kick_ns", max(circuit_kick.values()) * 1e9),
-               *((f"kick_{name}_error_pct",
-                  100 * abs(model_kick[name] - circuit_kick[name]) / circuit_kick[name])
-                 for name in KICKS),
+               *((f"kick_{name}_error_pct", 100 * kick_errors[name]) for name in KICKS),
+               ("fullscale_error_pct", 100 * max(fullscale_errors.values())),
+               *((f"fullscale_{name}_error_pct", 100 * fullscale_errors[name])
+                 for name in fullscale_errors),
+               ("fullscale_ns", max(model_fullscale.values()) * 1e9),
+               ("circuit_fullscale_ns", max(circuit_fullscale.values()) * 1e9),
+               ("supply_error_pct", 100 * max(supply_errors.values())),
                ("en_nv", model_noise * 1e9), ("circuit_en_nv", circuit_noise * 1e9)]
     comments = [f"{key} {value:.6g}" for key, value in
                 {**vars(parameters), **notes}.items()]
@@ -198,15 +239,10 @@ def main(argv=None):
                  f"transistors {circuit_kick[name] * 1e9:.4g} ns" for name in KICKS]
     comments += [f"fastest {name.replace('_', ' ')} step: model {model_steps[name]:.4g} V/us, "
                  f"transistors {circuit_steps[name]:.4g} V/us" for name in circuit_steps]
-    if os.environ.get("MODEL_RECORD") == "1":
-        start = time.monotonic()
-        record_figures, record_comments = model_record.record(
-            model_folder, circuit_noise, seed, lambda name: run_deck(name, model_folder, header, netlist))
-        figures += record_figures
-        comments += record_comments
-        times[model_record.DECK] = time.monotonic() - start
-    else:
-        comments.append("long record left out, it runs with MODEL_RECORD=1 (make model-record)")
+    comments += [f"full-scale {name} to 0.5 mV: model {model_fullscale[name] * 1e9:.4g} ns, "
+                 f"transistors {circuit_fullscale[name] * 1e9:.4g} ns" for name in circuit_fullscale]
+    comments += [f"supply at out {level:g} V: model {model_supply[level] * 1e3:.4g} mA, "
+                 f"transistors {circuit_supply[level] * 1e3:.4g} mA" for level in circuit_supply]
     comments += [f"{name} {seconds:.1f} s" for name, seconds in times.items()]
     comments.append(f"whole bench {time.monotonic() - started:.1f} s")
 

@@ -163,7 +163,7 @@ def test_whole_fit_reads_known_values(tmp_path):
     assert parameters.tzero == pytest.approx(0.8e-9, rel=0.05)
     assert parameters.slew_up == pytest.approx(45e6, rel=0.02)
     assert parameters.slew_down == pytest.approx(90e6, rel=0.02)
-    assert parameters.quiescent == pytest.approx(1.7e-3 - 3.1e-4, rel=1e-6)
+    assert parameters.quiescent == pytest.approx(1.7e-3, rel=1e-6)
     gain = (2.2962 - 0.4982) / 0.45
     assert parameters.vos == pytest.approx(0.125 - 0.4982 / gain, abs=1e-9)
     assert parameters.vos > 0

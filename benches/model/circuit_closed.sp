@@ -17,7 +17,7 @@ op
 let outdc = v(out)
 echo "out_dc = $&outdc"
 if abs(outdc - 1.65) < 0.05
-  ac dec 50 10k 1g
+  ac dec 25 10k 1g
   let gain = db(v(out)/v(src))
   set wr_singlescale
   set wr_vecnames

@@ -33,25 +33,37 @@ if abs(outdc - 4*v(inp)) < 0.05
   echo "idd = $&idd" > operating.par
   echo "idivider = $&idivider" >> operating.par
   echo "out = $&outdc" >> operating.par
-  ac dec 20 1 3g
+  ac dec 20 10 1g
   let tv = -v(ny)/v(n)
   alter Vinj acmag=0
   alter Iinj acmag=1
-  ac dec 20 1 3g
+  ac dec 20 10 1g
   let ti = i(Vy)/i(Vx)
   let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   set wr_singlescale
   set wr_vecnames
   wrdata loop.txt t
 
-  * OFFSET from two settled points, the probe closing the loop at DC
-  dc Vin 0.125 0.575 0.45
-  let outa = v(out)[0]
-  let outb = v(out)[1]
-  echo "in_low = 0.125" >> operating.par
-  echo "in_high = 0.575" >> operating.par
+  * OFFSET from two settled points and SUPPLY at out 0.3 and 2.5 V, in one sweep with the
+  * probe closing the loop at DC
+  dc Vin 0.075 0.6251 0.05
+  let last = length(v(out)) - 1
+  let ina = v(inp)[1]
+  let inb = v(inp)[10]
+  let outa = v(out)[1]
+  let outb = v(out)[10]
+  echo "in_low = $&ina" >> operating.par
+  echo "in_high = $&inb" >> operating.par
   echo "out_low = $&outa" >> operating.par
   echo "out_high = $&outb" >> operating.par
+  let iddlow = -i(Vdd)[0]
+  let iddhigh = -i(Vdd)[last]
+  echo "idd_low = $&iddlow" > supply.par
+  echo "idd_high = $&iddhigh" >> supply.par
+  let outlow = v(out)[0]
+  let outhigh = v(out)[last]
+  echo "out_low = $&outlow" >> supply.par
+  echo "out_high = $&outhigh" >> supply.par
 else
   echo "operating point off: out $&outdc V"
 end

@@ -17,7 +17,7 @@ let outdc = v(out)
 echo "out_dc = $&outdc"
 if abs(outdc - 4*v(inp)) < 0.05
   set sqrnoise
-  noise v(out) Vin dec 10 10 10meg 1
+  noise v(out) Vin dec 10 10 1meg 1
   setplot previous
   set filetype=ascii
   write noise.raw

@@ -23,11 +23,25 @@ op
 let outdc = v(out)
 echo "out_dc = $&outdc"
 if abs(outdc - 4*v(inp)) < 0.05
-  ac dec 20 1 3g
+  let idd = -i(Vdd)
+  echo "idd = $&idd" > supply.par
+  ac dec 20 10 1g
   let t = -v(fb)/v(inn)
   set wr_singlescale
   set wr_vecnames
   wrdata loop.txt t
+
+  * SUPPLY at out 0.3 and 2.5 V
+  dc Vin 0.075 0.6251 0.55
+  let last = length(v(out)) - 1
+  let iddlow = -i(Vdd)[0]
+  let iddhigh = -i(Vdd)[last]
+  echo "idd_low = $&iddlow" >> supply.par
+  echo "idd_high = $&iddhigh" >> supply.par
+  let outlow = v(out)[0]
+  let outhigh = v(out)[last]
+  echo "out_low = $&outlow" >> supply.par
+  echo "out_high = $&outhigh" >> supply.par
 else
   echo "operating point off: out $&outdc V"
 end

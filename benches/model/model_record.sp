@@ -7,7 +7,7 @@ Vss vss 0 0
 Ven en 0 {vdd}
 
 * SINE from 0.3 to 2.5 V at out, with the amplifier's input noise as a seeded source
-Vin src 0 sin(0.35 0.275 {fin} 0 0 0)
+Vin src 0 sin(0.35 0.275 {fin} 0 0 {phase})
 Rs src noisy 50
 Anoise %vd([inp noisy]) noise
 N1 inp fb out vdd vss amplifier
@@ -26,7 +26,9 @@ Csamp samp 0 10p
 Vreset reset 0 {reset}
 Breset samp reset i = 5m * v(samp, reset) * (1 + tanh((cos({omega} * (time - {reset_center})) - {reset_level}) / {width}))
 
-.option reltol=1e-5 abstol=1e-12 vntol=1e-7
+* reltol 3e-5 moves the samples by 8 uV rms against 1e-5, against 180 uV of noise and
+* distortion, and saves a third of the run.
+.option reltol=3e-5 abstol=1e-12 vntol=1e-7
 .tran 2n {stop} 0 10n
 .control
 pre_osdi $ROOT/build/cesdriveamp.osdi

@@ -1,0 +1,31 @@
+* cesdriveamp model, full-scale step between 0.3 and 2.5 V into 10 pF against the transistors
+.include model.param
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+
+* INPUT STEPS through 50 ohm with 2 ns edges, rising at 0.1 us and falling at 0.6 us
+Vin src 0 pwl(0 0.075 0.1u 0.075 0.102u 0.625 0.6u 0.625 0.602u 0.075)
+Rs src inp 50
+N1 inp fb out vdd vss amplifier
+Xdivider out fb 0 en vss divider
+Cl out 0 10p
+
+.option reltol=1e-5 vntol=1e-7 abstol=1e-12
+.control
+pre_osdi $ROOT/build/cesdriveamp.osdi
+set num_threads=1
+save v(out)
+tran 0.2n 1.1u 0 0.5n
+meas tran outstart avg v(out) from=0.05u to=0.1u
+if abs(outstart - 0.3) < 0.05
+  linearize v(out)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata fullscale.txt v(out)
+else
+  echo "start level off: out $&outstart V"
+end
+.endc
+.end

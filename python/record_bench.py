@@ -1,0 +1,56 @@
+import argparse
+import os
+import sys
+import time
+
+import fit_model
+import model_record
+from model_bench import (BenchError, environment, input_noise, run_all, run_deck, run_jobs)
+
+# The fit's own inputs, longest first
+CIRCUIT = ["circuit_steps.sp", "circuit_kick.sp", "circuit_loop.sp", "circuit_noise.sp"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Fit the Verilog-A model at one corner from its own transistor runs and run "
+                    "the long record into the sampling load; run through signoff as the bench "
+                    "named record.")
+    parser.parse_args(argv)
+    started = time.monotonic()
+
+    folder, header, netlist = environment()
+    circuit_folder = folder / "circuit"
+    record_folder = folder / "record"
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    # TRANSISTOR RUNS AND FIT
+    times = run_all(CIRCUIT, circuit_folder, header, netlist)
+    parameters, notes = fit_model.fit(circuit_folder)
+    record_folder.mkdir(parents=True, exist_ok=True)
+    (record_folder / "model.param").write_text(parameters.model_card())
+    (folder / "model.param").write_text(parameters.model_card())
+    density = input_noise(circuit_folder / "noise.raw")
+
+    # LONG RECORD
+    figures, comments, record_times = model_record.record(
+        record_folder, density, seed,
+        lambda name, part: run_deck(name, part, header, netlist), run_jobs)
+    times.update(record_times)
+
+    comments = [f"{key} {value:.6g}" for key, value in {**vars(parameters), **notes}.items()] + comments
+    comments += [f"{name} {seconds:.1f} s" for name, seconds in times.items()]
+    comments.append(f"whole bench {time.monotonic() - started:.1f} s")
+    for line in comments:
+        print(f"* {line}")
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, OSError, ValueError) as error:
+        print(f"record_bench: {error}", file=sys.stderr)
+        sys.exit(1)
