@@ -5,7 +5,7 @@
 module cesdriveamp(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical first, pair, slope, noisy;
+    electrical first, pair, slope, noisy, slow;
 
     // INPUT
     parameter real vos = 0 from (-0.1:0.1);                 // input offset, V
@@ -22,6 +22,8 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     // LARGE SIGNAL
     parameter real slew_up = 40e6 from (0:inf);             // stage-1 slew, rising, V/s
     parameter real slew_down = 40e6 from (0:inf);           // stage-1 slew, falling, V/s
+    parameter real creep = 0 from [0:1);                    // slow input error per rising input error
+    parameter real tcreep = 100e-9 from (0:inf);            // time constant of the slow input error, s
     parameter real source = 1e-3 from (0:inf);              // output stage source current at out = vss, A
     parameter real rsource = 1e5 from (0:inf);              // source current's output resistance, ohm
     parameter real sink = 5e-3 from (0:inf);                // output stage sink current, A
@@ -38,6 +40,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     localparam real vsoft = 0.01;                           // knee of the soft limits, V
     localparam real gclamp = 1e-3;
     localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
+    localparam real vblock = 0.05;                          // out above its target that stops stage 1, V
 
     // ln(1 + exp(x)) without overflow; limexp would bend it below x for x over 80
     analog function real softplus;
@@ -51,23 +54,43 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         end
     endfunction
 
-    real rfirst, gm, iup, idown, drive, ifirst;
+    real rfirst, gm, iup, idown, drive, ifirst, error, creep_gain, lift, block;
     real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom, excess;
 
     analog begin
         // INPUT NOISE AND OFFSET
         V(noisy) <+ white_noise(white, "white") + flicker_noise(flicker, 1.0, "flicker");
 
+        // NON-DOMINANT PAIR AND ZERO
+        wn = 2 * `M_PI * fpair;
+        // slope carries the pair's rate of change over wn, in volts
+        I(pair) <+ cfirst * ddt(V(pair)) - cfirst * wn * V(slope);
+        I(slope) <+ cfirst * ddt(V(slope)) - cfirst * wn * (V(first) - V(pair) - 2 * damping * V(slope));
+        target = V(pair) + tzero * wn * V(slope);
+
+        // SLOW INPUT ERROR
+        // A share of a rising input error settles with tcreep, so the output creeps in from
+        // above after a large rising step. Falling steps leave no such tail.
+        error = V(inp, inn) + vos + V(noisy);
+        creep_gain = (error > 0) ? creep : 0;
+        I(slow) <+ cfirst * ddt(V(slow)) + cfirst / tcreep * (V(slow) - creep_gain * error);
+
         // STAGE 1
+        // When the sampling capacitor pushes out above its target faster than the sink follows,
+        // the compensation lifts the folding node and stage 1 stops charging it, so the target
+        // holds until out is back.
         rfirst = 1.0 / (2 * `M_PI * fpole * cfirst);
         gm = gain / rfirst;
         iup = slew_up * cfirst;
         idown = slew_down * cfirst;
-        drive = gm * (V(inp, inn) + vos + V(noisy));
+        drive = gm * (error + V(slow));
         if (drive > 0)
             ifirst = iup * tanh(drive / iup);
         else
             ifirst = idown * tanh(drive / idown);
+        lift = (V(out) - target - vblock) / vsoft;
+        block = (lift > 40) ? 0 : 1 / (1 + exp(lift));
+        ifirst = ifirst * block;
         vmid = 0.5 * (V(vdd) + V(vss));
         vtop = V(vdd) - high;
         vbottom = V(vss) + low;
@@ -76,13 +99,6 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         // SOFT LIMITS on the output target
         I(first) <+ gclamp * vsoft * softplus((V(first) - vtop) / vsoft);
         I(first) <+ -gclamp * vsoft * softplus((vbottom - V(first)) / vsoft);
-
-        // NON-DOMINANT PAIR AND ZERO
-        wn = 2 * `M_PI * fpair;
-        // slope carries the pair's rate of change over wn, in volts
-        I(pair) <+ cfirst * ddt(V(pair)) - cfirst * wn * V(slope);
-        I(slope) <+ cfirst * ddt(V(slope)) - cfirst * wn * (V(first) - V(pair) - 2 * damping * V(slope));
-        target = V(pair) + tzero * wn * V(slope);
 
         // OUTPUT STAGE
         // The source limit falls with the output level through rsource, and the divider's

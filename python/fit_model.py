@@ -19,6 +19,9 @@ DIVIDER = ("*xdivider*", "rs")  # noise terms left out of the amplifier's own
 
 # Step and kick timing of circuit_steps.sp and circuit_kick.sp
 STEP_EDGES = (0.1e-6, 0.5e-6, 0.9e-6, 1.3e-6, 1.7e-6)  # up to 1.8, 2.5 V, down to 1.8, 0.8 V, end
+STEP_INPUTS = (0.2, 0.45, 0.625, 0.45, 0.2)  # V at inp before the first edge and after each
+CREEP_START = 100e-9  # s after an edge, where the creep's exponential is fitted from
+CREEP_FLOOR = 20e-6  # V, least distance from the final value that the creep fit uses
 KICK_HIGH = (0.11e-6, 0.6e-6)  # out at 2.5 V, sampling capacitor from 0.3 V
 KICK_LOW = (0.81e-6, 1.3e-6)  # out at 0.3 V, sampling capacitor from 2.5 V
 
@@ -32,6 +35,8 @@ class Parameters:
     tzero: float  # s, positive for a left-half-plane zero
     slew_up: float  # V/s
     slew_down: float  # V/s
+    creep: float
+    tcreep: float  # s
     source: float  # A at out = vss
     rsource: float  # ohm
     sink: float  # A
@@ -167,17 +172,96 @@ def _derivative(time, value):
     return np.gradient(value, time)
 
 
-def fit_slew(time, out, edges=STEP_EDGES):
-    """Stage-1 slew rates from the 1 V rise and fall between 0.8 and 1.8 V, in V/s."""
-    rise, high, _, fall, end = edges
+def _step_input(time, edges=STEP_EDGES, inputs=STEP_INPUTS):
+    """The input of the step bench, with its 2 ns edges."""
+    points_t, points_v = [0.0], [inputs[0]]
+    for edge, before, after in zip(edges[:-1], inputs[:-1], inputs[1:]):
+        points_t += [edge, edge + 2e-9]
+        points_v += [before, after]
+    return np.interp(time, points_t, points_v)
+
+
+def _slew_limit(slope, linear):
+    """Limit L of the stage-1 rate L tanh(linear / L) that gives the measured slope.
+
+    A slope at or above the linear rate shows no limit, so the limit is put at three
+    times the linear rate.
+    """
+    if slope >= 0.98 * linear:
+        return 3.0 * linear
+    low, high = slope, 3.0 * linear
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if middle * np.tanh(linear / middle) < slope:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def fit_slew(time, out, linear, vos=0.0, edges=STEP_EDGES, inputs=STEP_INPUTS):
+    """Stage-1 slew limits, rising and falling, from the 1 V and the high steps, in V/s.
+
+    At each step's fastest point the output's slope is set against the rate that the
+    loop's gain-bandwidth gives for the input error there, taken one pair delay earlier,
+    and the tanh limit that joins the two is solved for. Each direction takes the mean
+    of its two steps.
+    """
+    gbw = linear["gain"] * linear["fpole"] * 2 * np.pi
+    delay = 2 * linear["damping"] / (2 * np.pi * linear["fpair"])
     slope = _derivative(time, out)
-    up = slope[(time > rise) & (time < high)]
-    down = slope[(time > fall) & (time < end)]
-    if len(up) < 10 or len(down) < 10:
-        raise ValueError("the step record does not cover its edges")
-    if up.max() <= 0 or down.min() >= 0:
-        raise ValueError("the steps do not rise and fall where expected")
-    return float(up.max()), float(-down.min())
+    error = _step_input(time, edges, inputs) + vos - BETA * out
+    limits = {"rise": [], "fall": []}
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = np.flatnonzero((time > start) & (time < stop))
+        if len(inside) < 10:
+            raise ValueError("the step record does not cover its edges")
+        rising = np.mean(error[inside[:5]]) > 0
+        index = inside[np.argmax(slope[inside] if rising else -slope[inside])]
+        measured = abs(slope[index])
+        if measured <= 0 or np.sign(slope[index]) != (1 if rising else -1):
+            raise ValueError("the steps do not rise and fall where expected")
+        lag = float(np.interp(time[index] - delay, time, error))
+        limits["rise" if rising else "fall"].append(_slew_limit(measured, gbw * abs(lag)))
+    if len(limits["rise"]) != 2 or len(limits["fall"]) != 2:
+        raise ValueError("the step record does not hold two rising and two falling steps")
+    return float(np.mean(limits["rise"])), float(np.mean(limits["fall"]))
+
+
+def fit_creep(time, out, vos=0.0, edges=STEP_EDGES, inputs=STEP_INPUTS, start=CREEP_START,
+              floor=CREEP_FLOOR):
+    """Share and time constant of the slow input error from the rising steps' tails.
+
+    Each rising step's distance from its final value is fitted with one exponential from
+    start after the edge on. The slow error follows the input error through a low-pass of
+    tcreep, so a step leaves it at share times the input error's integral over tcreep,
+    and the output moves by that over the loop's feedback factor. The falling steps'
+    tails are smaller and do not grow with the error's integral, so they are not used.
+    """
+    shares, constants = [], []
+    for edge, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > edge) & (time <= stop)
+        step_time, step_out = time[inside], out[inside]
+        error = _step_input(step_time, edges, inputs) + vos - BETA * step_out
+        integral = float(np.trapezoid(error, step_time))
+        if integral <= 0:
+            continue
+        final = window_mean(time, out, stop - 0.1e-6, stop)
+        used = (step_time > edge + start) & (step_time < stop - 0.1e-6)
+        distance = step_out[used] - final
+        keep = distance > floor
+        if np.count_nonzero(keep) < 10:
+            shares.append(0.0)
+            continue
+        slope, intercept = np.polyfit(step_time[used][keep] - edge, np.log(distance[keep]), 1)
+        if slope >= 0:
+            raise ValueError(f"the step at {edge:.3g} s moves away from its final value")
+        constants.append(-1 / float(slope))
+        shares.append(BETA * float(np.exp(intercept)) * constants[-1] / integral)
+    if len(shares) != 2:
+        raise ValueError("the step record does not hold two rising steps")
+    tcreep = float(np.mean(constants)) if constants else 100e-9
+    return float(np.mean(shares)), tcreep
 
 
 def _crossing(time, value, level, start):
@@ -304,14 +388,15 @@ def fit(folder):
     kick_time, kick_vectors = read_wrdata(folder / "kick.txt", names=["v(out)"], scale_name="time")
     steps = (step_time, step_vectors["v(out)"])
     kick = (kick_time, kick_vectors["v(out)"])
-    slew_up, slew_down = fit_slew(*steps)
+    slew_up, slew_down = fit_slew(*steps, linear, operating["vos"])
+    creep, tcreep = fit_creep(*steps, operating["vos"])
     cout = fit_capacitance(kick)
     output = fit_source(kick, operating["rdivider"], cout)
     sink = fit_sink(kick, operating["rdivider"], cout)
 
     noise, total = fit_noise(folder / "noise.raw")
 
-    parameters = Parameters(slew_up=slew_up, slew_down=slew_down, sink=sink, cout=cout,
+    parameters = Parameters(slew_up=slew_up, slew_down=slew_down, creep=creep, tcreep=tcreep, sink=sink, cout=cout,
                             vos=operating["vos"], quiescent=operating["quiescent"],
                             **linear, **output, **noise)
     notes = {"crossover_hz": crossover, "loop_fit_rms": error,
