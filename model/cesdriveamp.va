@@ -40,7 +40,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     localparam real vsoft = 0.01;                           // knee of the soft limits, V
     localparam real gclamp = 1e-3;
     localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
-    localparam real vblock = 0.05;                          // out above its target that stops stage 1, V
+    localparam real vblock = 0.3;                           // out above its target that stops stage 1, V
 
     // ln(1 + exp(x)) without overflow; limexp would bend it below x for x over 80
     analog function real softplus;
