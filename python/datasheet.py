@@ -31,6 +31,7 @@ PENDING = Path("signoff/pending")
 GDS = Path("build/gds/core.gds")
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
+MODEL_BENCHES = {"model", "record"}  # benches that simulate the Verilog-A model
 DECIBEL_VECTORS = {"gain", "rejection"}  # real vectors that closed.sp and ground.sp write in dB
 MAX_PNG_BYTES = 100_000
 MID_OUTPUT = "1.65"
@@ -97,7 +98,7 @@ def figure_source(bench, config):
     signoff's own netlist column says schematic whenever any block of a bench is
     undrawn, so it is never used here.
     """
-    if bench == "model":
+    if bench in MODEL_BENCHES:
         return "model"
     cells = list(config["library"].get("cells", []))
     drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
@@ -378,6 +379,24 @@ def run_label(record):
     except ValueError:
         shown = record.values
     return f"signoff run of {CONFIG} ({shown}, {record.stamp})"
+
+
+def record_note(rows, record):
+    """A paragraph on the long record's SINAD, naming the run and bench it comes from."""
+    lines = []
+    for row in rows:
+        if row.bench != "record" or not row.entries:
+            continue
+        _, typical, _ = summarise(row)
+        lowest = min(row.entries, key=lambda entry: entry.value)
+        text = (f"The {row.about} comes from the bench record of the {run_label(record)}, which "
+                "fits the model again at each corner from its own transistor runs and then "
+                "samples 1024 conversions at 1 MS/s. It is "
+                f"{number(lowest.value)} {row.unit} at {condition(lowest.where)}")
+        if typical is not None and typical is not lowest:
+            text += f" and {number(typical.value)} {row.unit} at tt"
+        lines += wrap(text + ".")
+    return lines
 
 
 # SIMULATIONS
@@ -957,9 +976,10 @@ def document(context):
     lines += characteristics_table(context["rows"], context["config"]) + [""]
     note = ("Offset is the sigma of 30 mismatch samples at tt, untrimmed. Supply current is "
             "given at tt only, as the specification asks.")
-    if any(row.bench == "model" and not row.entries for row in context["rows"]):
-        note += " The model rows stay empty until the run includes the bench named model."
+    if any(row.bench in MODEL_BENCHES and not row.entries for row in context["rows"]):
+        note += " The model rows stay empty until the run includes the benches named model and record."
     lines += wrap(note)
+    lines += record_note(context["rows"], record)
 
     lines += heading("Typical performance curves", "-")
     lines += wrap(f"Unless a caption says otherwise, every curve comes from the run folders of "

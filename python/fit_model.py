@@ -185,10 +185,10 @@ def _slew_limit(slope, linear):
     """Limit L of the stage-1 rate L tanh(linear / L) that gives the measured slope.
 
     A slope at or above the linear rate shows no limit, so the limit is put at three
-    times the linear rate.
+    times the slope.
     """
     if slope >= 0.98 * linear:
-        return 3.0 * linear
+        return 3.0 * slope
     low, high = slope, 3.0 * linear
     for _ in range(100):
         middle = 0.5 * (low + high)

@@ -97,6 +97,23 @@ def test_without_core_layout_key_is_schematic(tmp_path):
     config, rows = load(tmp_path, layout=False)
     assert datasheet.figure_source("closed", config) == "schematic"
     assert datasheet.figure_source("model", config) == "model"
+    assert datasheet.figure_source("record", config) == "model"
+
+
+def test_record_note_names_the_run_and_bench(tmp_path):
+    config_path, values_path = write(tmp_path)
+    config = datasheet.load_config(config_path)
+    config["spec"].append({"name": "model_spectrum", "about": "SINAD of the long record",
+                           "figure": "record.sinad_db", "unit": "dB", "stretch": True})
+    values = datasheet.read_values(values_path)
+    values["model_spectrum"] = ("dB", [datasheet.Entry("tt", 72.8), datasheet.Entry("ss_hot", 70.9)])
+    rows = datasheet.build_rows(values, config)
+    record = datasheet.RunRecord(values=values_path, stamp="stamp", verdict="SIGNOFF PASS",
+                                 changed=[])
+    text = " ".join(datasheet.record_note(rows, record))
+    assert "bench record of the signoff run of signoff/cesdriveamp.toml" in text
+    assert "70.9 dB at ss_hot and 72.8 dB at tt" in text
+    assert datasheet.record_note([row for row in rows if row.bench != "record"], record) == []
 
 
 def test_table_ignores_the_netlist_column(tmp_path):

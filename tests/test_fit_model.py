@@ -1,9 +1,14 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
 import fit_model
 import make_cases
-from fit_model import BETA, SAMPLING, fit, fit_capacitance, fit_loop, fit_noise, fit_source, main
+from conftest import ROOT
+from fit_model import (BETA, SAMPLING, fit, fit_capacitance, fit_creep, fit_loop, fit_noise,
+                       fit_slew, fit_source, main)
 
 FREQUENCY = np.logspace(0, np.log10(3e9), 191)
 
@@ -12,6 +17,13 @@ GAIN = 5e4  # open-loop DC gain
 POLE = 800.0  # Hz
 PAIR = 90e6  # Hz
 DAMPING = 0.7
+
+# KNOWN LARGE SIGNAL
+SLEW_UP = 45e6  # V/s
+SLEW_DOWN = 90e6  # V/s
+CREEP = 0.006
+TCREEP = 80e-9  # s
+LINEAR = {"gain": GAIN, "fpole": POLE, "fpair": PAIR, "damping": DAMPING}
 
 # KNOWN OUTPUT STAGE
 SOURCE = 2.4e-3  # A at out = 0
@@ -57,6 +69,50 @@ def test_zero_keeps_its_sign(tzero):
 def test_inverted_loop_gain_fails():
     with pytest.raises(ValueError, match="sign of T"):
         fit_loop(FREQUENCY, -loop())
+
+
+# SLEW AND CREEP
+
+def step_record(slew_up=SLEW_UP, slew_down=SLEW_DOWN, creep=CREEP, tcreep=TCREEP):
+    """The step bench's record from a tanh-limited integrator seen through the pair's delay,
+    with a slow input error of share creep that follows rising errors through tcreep."""
+    gbw = GAIN * POLE * 2 * np.pi
+    delay = 2 * DAMPING / (2 * np.pi * PAIR)
+    step = 0.1e-9
+    time = np.arange(0.0, fit_model.STEP_EDGES[-1], step)
+    inp = fit_model._step_input(time)
+    level, slow = 0.8, 0.0
+    levels, out = np.full_like(time, 0.8), np.full_like(time, 0.8)
+    lag = int(round(delay / step))
+    for index in range(len(time)):
+        out[index] = levels[index - lag] if index >= lag else 0.8
+        error = inp[index] - BETA * out[index]
+        slow += step / tcreep * ((creep * error if error > 0 else 0.0) - slow)
+        linear = gbw * (error + slow)
+        limit = slew_up if linear > 0 else slew_down
+        level += step * limit * np.tanh(linear / limit)
+        levels[index] = level
+    return time[::5], out[::5]
+
+
+def test_slew_limits_through_the_tanh():
+    time, out = step_record(creep=0.0)
+    up, down = fit_slew(time, out, LINEAR)
+    assert up == pytest.approx(SLEW_UP, rel=0.05)
+    assert down == pytest.approx(SLEW_DOWN, rel=0.05)
+
+
+def test_creep_from_the_rising_tails():
+    time, out = step_record()
+    share, tcreep = fit_creep(time, out)
+    assert tcreep == pytest.approx(TCREEP, rel=0.1)
+    assert share == pytest.approx(CREEP, rel=0.2)
+
+
+def test_steps_without_tails_have_no_creep():
+    time, out = step_record(creep=0.0)
+    share, _ = fit_creep(time, out)
+    assert share == 0.0
 
 
 # OUTPUT STAGE
@@ -121,13 +177,7 @@ def write_inputs(folder):
         "idd = 1.7e-3\nidivider = 3.1e-4\nout = 1.65\n"
         "in_low = 0.125\nin_high = 0.575\nout_low = 0.4982\nout_high = 2.2962\n")
 
-    rise, high, back, fall, stop = fit_model.STEP_EDGES
-    time = np.arange(0.0, stop, 0.5e-9)
-    out = np.full_like(time, 0.8)
-    out = np.where(time > rise, np.minimum(0.8 + 45e6 * (time - rise), 1.8), out)
-    out = np.where(time > high, np.minimum(1.8 + 35e6 * (time - high), 2.5), out)
-    out = np.where(time > back, np.maximum(2.5 - 90e6 * (time - back), 1.8), out)
-    out = np.where(time > fall, np.maximum(1.8 - 90e6 * (time - fall), 0.8), out)
+    time, out = step_record()
     make_cases.write_vectors(folder / "steps.txt", "time", time, {"v(out)": out})
 
     time, out = kick_record()
@@ -156,13 +206,32 @@ def test_closed_loop_record_changes_nothing(tmp_path):
     assert first == third
 
 
+def test_full_scale_record_changes_nothing(tmp_path):
+    write_inputs(tmp_path)
+    first, _ = fit(tmp_path)
+    time = np.arange(0.0, 1.1e-6, 0.5e-9)
+    out = np.where((time > 0.1e-6) & (time < 0.6e-6), 2.5, 0.3)
+    make_cases.write_vectors(tmp_path / "fullscale.txt", "time", time, {"v(out)": out})
+    second, _ = fit(tmp_path)
+    assert first == second
+    make_cases.write_vectors(tmp_path / "fullscale.txt", "time", time,
+                             {"v(out)": 0.3 + 0.5 * (out - 0.3) + 1e-3 * np.sin(time / 1e-8)})
+    third, _ = fit(tmp_path)
+    assert first == third
+    (tmp_path / "fullscale.txt").unlink()
+    fourth, _ = fit(tmp_path)
+    assert first == fourth
+
+
 def test_whole_fit_reads_known_values(tmp_path):
     write_inputs(tmp_path)
     parameters, _ = fit(tmp_path)
     assert parameters.gain == pytest.approx(GAIN, rel=1e-2)
     assert parameters.tzero == pytest.approx(0.8e-9, rel=0.05)
-    assert parameters.slew_up == pytest.approx(45e6, rel=0.02)
-    assert parameters.slew_down == pytest.approx(90e6, rel=0.02)
+    assert parameters.slew_up == pytest.approx(SLEW_UP, rel=0.05)
+    assert parameters.slew_down == pytest.approx(SLEW_DOWN, rel=0.05)
+    assert parameters.creep == pytest.approx(CREEP, rel=0.2)
+    assert parameters.tcreep == pytest.approx(TCREEP, rel=0.1)
     assert parameters.quiescent == pytest.approx(1.7e-3, rel=1e-6)
     gain = (2.2962 - 0.4982) / 0.45
     assert parameters.vos == pytest.approx(0.125 - 0.4982 / gain, abs=1e-9)
@@ -199,3 +268,42 @@ def test_garbled_input_fails(tmp_path, capsys, name, text, message):
     (tmp_path / name).write_text(text)
     assert main([str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
+
+
+# COMPILED MODEL
+
+SUPPLY_DECK = """* class-A supply of the model into the divider's 5.33 kohm
+.model amplifier cesdriveamp gain=5e4 fpole=800 fpair=90e6 damping=0.7 slew_up=45e6
++ slew_down=90e6 source=2.4e-3 rsource=2e3 sink=6e-3 cout=5e-12 quiescent=1.7e-3
+Vdd vdd 0 3.3
+Vin inp 0 0.4125
+N1 inp fb out vdd 0 amplifier
+Rf out fb 4k
+Rg fb 0 1.333k
+.control
+pre_osdi {osdi}
+dc Vin 0.075 0.6251 0.1375
+let idd = -i(Vdd)
+print out idd
+.endc
+.end
+"""
+
+
+def test_supply_stays_at_the_standing_current(tmp_path):
+    osdi = tmp_path / "cesdriveamp.osdi"
+    build = subprocess.run(["openvaf", str(ROOT / "model" / "cesdriveamp.va"), "-o", str(osdi)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stdout + build.stderr
+    (tmp_path / "supply.sp").write_text(SUPPLY_DECK.format(osdi=osdi))
+    run = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    rows = [line.split() for line in run.stdout.splitlines()]
+    table = [(float(row[2]), float(row[3])) for row in rows
+             if len(row) == 4 and row[0].isdigit()]
+    assert len(table) == 5
+    assert table[0][0] == pytest.approx(0.3, abs=0.01)
+    assert table[-1][0] == pytest.approx(2.5, abs=0.01)
+    for out, supply in table:
+        assert supply == pytest.approx(1.7e-3, rel=1e-3), f"out {out} V"
