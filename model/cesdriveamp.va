@@ -5,7 +5,7 @@
 module cesdriveamp(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical first, pair, slope, noisy, slow;
+    electrical first, pair, slope, noisy, slow, lagged;
 
     // INPUT
     parameter real vos = 0 from (-0.1:0.1);                 // input offset, V
@@ -41,6 +41,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     localparam real gclamp = 1e-3;
     localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
     localparam real vblock = 0.3;                           // out above its target that stops stage 1, V
+    localparam real vrisen = 0.02;                          // input rise that lets the slow error grow, V
 
     // ln(1 + exp(x)) without overflow; limexp would bend it below x for x over 80
     analog function real softplus;
@@ -54,7 +55,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         end
     endfunction
 
-    real rfirst, gm, iup, idown, drive, ifirst, error, creep_gain, lift, block;
+    real rfirst, gm, iup, idown, drive, ifirst, error, risen, creep_gain, lift, block;
     real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom, excess;
 
     analog begin
@@ -70,9 +71,13 @@ module cesdriveamp(inp, inn, out, vdd, vss);
 
         // SLOW INPUT ERROR
         // A share of a rising input error settles with tcreep, so the output creeps in from
-        // above after a large rising step. Falling steps leave no such tail.
+        // above after a large rising step. It grows only while inp has just risen, because
+        // falling steps and kicks at out leave no such tail.
         error = V(inp, inn) + vos + V(noisy);
-        creep_gain = (error > 0) ? creep : 0;
+        I(lagged) <+ cfirst * ddt(V(lagged)) + cfirst / tcreep * (V(lagged) - V(inp));
+        risen = (V(inp) - V(lagged) - vrisen) / vsoft;
+        risen = (risen < -40) ? 0 : 1 / (1 + exp(-risen));
+        creep_gain = (error > 0) ? creep * risen : 0;
         I(slow) <+ cfirst * ddt(V(slow)) + cfirst / tcreep * (V(slow) - creep_gain * error);
 
         // STAGE 1
