@@ -17,7 +17,7 @@ Cl out 0 10p
 pre_osdi $ROOT/build/cesdriveamp.osdi
 set num_threads=1
 save v(out)
-tran 0.2n 1.1u 0 0.5n
+tran 0.2n 1.1u 0 1n
 meas tran outstart avg v(out) from=0.05u to=0.1u
 if abs(outstart - 0.3) < 0.05
   linearize v(out)
