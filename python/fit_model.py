@@ -232,11 +232,12 @@ def fit_creep(time, out, vos=0.0, edges=STEP_EDGES, inputs=STEP_INPUTS, start=CR
               floor=CREEP_FLOOR):
     """Share and time constant of the slow input error from the rising steps' tails.
 
-    Each rising step's distance from its final value is fitted with one exponential from
+    Each rising step's distance above its final value is fitted with one exponential from
     start after the edge on. The slow error follows the input error through a low-pass of
     tcreep, so a step leaves it at share times the input error's integral over tcreep,
-    and the output moves by that over the loop's feedback factor. The falling steps'
-    tails are smaller and do not grow with the error's integral, so they are not used.
+    and the output moves by that over the loop's feedback factor. A step whose tail does
+    not decay within its window adds a share of zero. The falling steps' tails are
+    smaller and do not grow with the error's integral, so they are not used.
     """
     shares, constants = [], []
     for edge, stop in zip(edges[:-1], edges[1:]):
@@ -250,14 +251,13 @@ def fit_creep(time, out, vos=0.0, edges=STEP_EDGES, inputs=STEP_INPUTS, start=CR
         used = (step_time > edge + start) & (step_time < stop - 0.1e-6)
         distance = step_out[used] - final
         keep = distance > floor
-        if np.count_nonzero(keep) < 10:
-            shares.append(0.0)
-            continue
-        slope, intercept = np.polyfit(step_time[used][keep] - edge, np.log(distance[keep]), 1)
-        if slope >= 0:
-            raise ValueError(f"the step at {edge:.3g} s moves away from its final value")
-        constants.append(-1 / float(slope))
-        shares.append(BETA * float(np.exp(intercept)) * constants[-1] / integral)
+        share = 0.0
+        if np.count_nonzero(keep) >= 10:
+            slope, intercept = np.polyfit(step_time[used][keep] - edge, np.log(distance[keep]), 1)
+            if slope < 0:
+                constants.append(-1 / float(slope))
+                share = BETA * float(np.exp(intercept)) * constants[-1] / integral
+        shares.append(share)
     if len(shares) != 2:
         raise ValueError("the step record does not hold two rising steps")
     tcreep = float(np.mean(constants)) if constants else 100e-9

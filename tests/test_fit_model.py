@@ -109,6 +109,16 @@ def test_creep_from_the_rising_tails():
     assert share == pytest.approx(CREEP, rel=0.2)
 
 
+def test_unsettled_steps_give_no_creep_and_no_error():
+    time, out = step_record(creep=0.0)
+    drift = np.zeros_like(out)
+    for edge, stop in zip(fit_model.STEP_EDGES[:-1], fit_model.STEP_EDGES[1:]):
+        inside = (time > edge) & (time <= stop)
+        drift[inside] = 2e-3 * (time[inside] - edge) / (stop - edge)
+    share, _ = fit_creep(time, out + drift)
+    assert share == 0.0
+
+
 def test_steps_without_tails_have_no_creep():
     time, out = step_record(creep=0.0)
     share, _ = fit_creep(time, out)
