@@ -180,3 +180,36 @@ now set ``.option klu``: the same run took 37 s and gave the same settling figur
 digit, and the spec check of the sign-off run takes about 6 min. The noise bench keeps Sparse 1.3, because
 KLU breaks .noise.
 
+
+Model too fast on the full-scale rise
+-------------------------------------
+
+The first full-scale comparison (out 0.3 to 2.5 V into 10 pF, ``signoff sim ... model --corner
+tt``) gave the model 110 ns to 0.5 mV on the rise against the transistors' 215 ns, 48.7 % off.
+The transistors overshoot by about 1 mV after a rising slew and creep back over 50 to 90 ns,
+and the model had no such term. The model now carries a slow share of the rising input error,
+whose share and time constant (53 to 90 ns) are fitted from the tails of the rising 1 V and
+high steps. The full-scale step is never read by the fit.
+
+A creep term that acted on both directions left the fall 46.7 % off at tt and 60.7 % at ss_hot
+in the fitting runs, because the falling tails do not grow with the error (at ff_cold the tail
+even changes sign). The creep therefore acts on rising errors only, and grows only after inp
+has risen, because with the kick's long positive error feeding it the high kick at ff_cold was
+24.7 % off. The full-scale error is now 6.1 to 17.3 % at the four corners.
+
+Long record over its time
+-------------------------
+
+The first record bench took 98 s at tt with 1024 conversions in one run beside its own fit.
+The record now runs as two halves side by side, each starting four conversions early with the
+sine's phase and the seeded noise where the whole record has them (72.78 dB against 72.8 dB
+at tt), at reltol 3e-5 instead of 1e-5, which moved the samples by 7.6 uV rms on 60 conversions
+against about 180 uV of noise and distortion. The bench takes 70 to 81 s a corner.
+
+Two model nodes of one name
+---------------------------
+
+A node and a parameter of the Verilog-A model were both named creep. OpenVAF refused the file,
+and some fitting runs made outside make loaded the older build/cesdriveamp.osdi without saying
+so. The node was renamed. Only runs made through make, which rebuilds the .osdi from the .va
+first, are quoted anywhere.
