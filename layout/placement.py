@@ -241,10 +241,14 @@ def dummy(net):
 
 
 class Row:
-    """Units in one row of fingers, sharing a diffusion wherever their end strips share a net."""
+    """Units in one row of fingers, sharing a diffusion wherever their end strips share a net.
+    With tall, the strips run up to tall above the row and the tracks spread over that height,
+    which leaves room for the vias of fingers too short to carry them. Every gate bar of such a
+    row lies below it."""
 
-    def __init__(self, kind, finger, length, units, bottom=()):
+    def __init__(self, kind, finger, length, units, bottom=(), tall=None):
         self.kind, self.finger, self.length, self.bottom = kind, finger, length, set(bottom)
+        self.tall = tall
         self.groups = []
         for strips, gates in units:
             if self.groups and self.groups[-1][0][-1] == strips[0]:
@@ -274,6 +278,10 @@ class Row:
                     implants.append((layer, x + x0, y + y0, x + x1, y + y1))
             x += extent(boxes[ACTIV])[2] + GROUP_GAP
         top = y + self.finger
+        if self.tall:
+            self.bottom = {g for _, _, g in fingers if isinstance(g, str)}
+            for x0, x1, _ in strips:
+                TOP.rect(METAL1, x0, y, x1, y + self.tall)
 
         # Implant and oxide over the gaps between groups
         for layer in (TGO, PSD):
@@ -282,10 +290,11 @@ class Row:
                 TOP.rect(layer, *extent(boxes))
 
         # Source and drain tracks
-        tracks_per_net = 2 if self.finger >= 10 else 1
-        margin = 0.4 if self.finger >= 10 else 0.1
+        span = self.tall or self.finger
+        tracks_per_net = 2 if span >= 10 else 1
+        margin = 0.4 if span >= 10 else 0.1
         slots = len(self.nets) * tracks_per_net
-        slot = (self.finger - 2 * margin) / slots
+        slot = (span - 2 * margin) / slots
         height = min(1.2, slot - 0.3)
         left, right = strips[0][0] - 0.1, strips[-1][1] + 0.1
         if reach:
@@ -408,10 +417,11 @@ def columns(pattern, x0, x1, y0, y1, swap=None, split=None):
             TOP.wire(METAL3, upper, x, split + SPLIT_GAP / 2, x + M3_W, y1)
 
 
-def block(rows, pattern, swap=None, lower=None):
+def block(rows, pattern, swap=None, lower=None, width=0.0):
     """Rows of one block, bottom first. With lower, the first lower rows are a second block
-    stacked under the rest, and two-net pattern entries split their columns between the two."""
-    return rows, pattern, swap, lower
+    stacked under the rest, and two-net pattern entries split their columns between the two.
+    width widens a block of short rows, so that its columns reach every net of the pattern."""
+    return rows, pattern, swap, lower, width
 
 
 class Band:
@@ -432,10 +442,12 @@ class Band:
         self.tracks[net] = y
 
     def place(self, blocks, x):
-        for rows, pattern, swap, lower in blocks:
+        self.blocks = []
+        for rows, pattern, swap, lower, least in blocks:
             if len(rows) != len(self.rows):
                 raise ValueError(f"{len(rows)} rows for a band of {len(self.rows)}")
-            width = max(row.width for row in rows)
+            width = max([least] + [row.width for row in rows])
+            self.blocks.append((x, x + width))
             for row, y in zip(rows, self.rows):
                 row.draw(x + (width - row.width) / 2, y, reach=(x, x + width))
             split = self.taps[lower] + TAP_H / 2 if lower else None

@@ -35,8 +35,9 @@ Xsink_vbp vbp vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
 * VBPC
 * The vbpc and vbnc branches run at half a unit (5 uA), so that the block stays under its
 * 70 uA budget where Iref peaks (hot, res bcs). Their resistors are twice as long.
-* 91.5 kohm drops 0.47 V at tt, the headroom left to the PMOS sources
-Xdrop_vbpc vdd vbpc_top vss rppd w=1u l=356u b=0
+* 91.5 kohm drops 0.47 V at tt, the headroom left to the PMOS sources. 356 um in twelve
+* segments, which the model lengthens by the eleven bends.
+Xdrop_vbpc vdd vbpc_top vss rppd w=1u l=28.5u b=11
 * half a PMOS cascode unit, source 0.47 V below vdd like the core's cascodes
 Xdiode_vbpc vbpc vbpc vbpc_top vdd sg13_hv_pmos w=5u l=0.5u
 * half an NMOS sink unit
@@ -51,7 +52,8 @@ Xcascode_vbnc vbnc_raw vbpc vbnc_top vdd sg13_hv_pmos w=5u l=0.5u
 Xdiode_vbnc vbnc_raw vbnc_raw vbnc_lift vss sg13_hv_nmos w=5u l=0.45u
 * 79 kohm puts the cascode sources (cn) 0.35 V above sgnd at tt, 0.12 V over the sinks' Vdsat. Higher,
 * the pair and the NMOS cascode run out of Vds when hot with fast NMOS at 3.0 V
-Xlift_vbnc vbnc_lift sgnd vss rppd w=1u l=310u b=0
+* 310 um in ten segments
+Xlift_vbnc vbnc_lift sgnd vss rppd w=1u l=29.86u b=9
 
 * VBNC FILTER
 * 95 kohm and 4 pF to sgnd, a pole near 0.4 MHz, and near 0.2 MHz with the 113 kohm of
@@ -94,14 +96,5 @@ Xoff_vbpc vbpc en vdd vdd sg13_hv_pmos w=1u l=0.4u
 * The switch pulls vbnc down through the filter, so that the filtered node carries no
 * device to vss.
 Xoff_vbnc vbnc_raw enb vss vss sg13_hv_nmos w=1u l=0.45u
-
-* WIRE LOADS
-Xwire_vbp vbp vss cparasitic c=100f
-Xwire_vbpc vbpc vss cparasitic c=60f
-Xwire_vbn vbn vss cparasitic c=80f
-Xwire_vbnc vbnc vss cparasitic c=30f
-Xwire_gate gate vss cparasitic c=20f
-Xwire_vbpi vbpi vss cparasitic c=30f
-Xwire_vbnc_raw vbnc_raw vss cparasitic c=20f
 
 .ends bias
