@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import (  # noqa: E402
-    METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, NWELL, TGO, TOPVIA1, TOPMETAL1, TOPCUT,
+    METAL1, METAL2, METAL3, METAL4, METAL5, PSD, VIA1, NWELL, TGO, TOPVIA1, TOPMETAL1, TOPCUT,
     WELL_MARGIN, WELL_SPACE, M3_W, M3_PITCH, M5_W, DEVICES, Band, Row, block, dummy, extent,
     finish, m4, mos, pcell, start, tap, trunk, um, unit)
 
@@ -161,21 +161,18 @@ REACH = {}
 
 # RESISTORS
 def resistor(name, x, y, flip=False):
-    """An rppd from the netlist with its heads on Metal2, lowest head at y. The first node
-    takes the left head, or the right one when flipped."""
+    """An rppd from the netlist, its lowest head at y. The first node takes the lower left
+    head, or the other one when flipped. Gives the heads by net and the right and top edges."""
     entry = DEVICES[name]
     cell, boxes = pcell("rppd", w=um(entry["w"]), l=um(entry["l"]), b=int(entry.get("b", 0)))
-    heads = sorted(boxes[METAL1], key=lambda b: (b[1], b[0]))
-    origin_y = y - heads[0][1]
+    origin_y = y - min(b[1] for b in boxes[METAL1])
     TOP.place(cell, x, origin_y)
-    heads = [(x + b[0], origin_y + b[1], x + b[2], origin_y + b[3]) for b in boxes[METAL1]]
-    heads.sort(key=lambda b: (b[1], b[0]))
+    heads = sorted(((x + b[0], origin_y + b[1], x + b[2], origin_y + b[3]) for b in boxes[METAL1]),
+                   key=lambda b: (b[1], b[0]))
     if flip:
         heads.reverse()
-    placed = {}
-    for net, head in zip(entry["nodes"][:2], heads):
-        placed[net] = head
-    return placed, x + extent(boxes[(14, 0)])[2], origin_y + extent(boxes[(14, 0)])[3]
+    body = extent(boxes[PSD])
+    return dict(zip(entry["nodes"][:2], heads)), x + body[2], origin_y + body[3]
 
 
 def lead(net, head, y):
@@ -226,11 +223,11 @@ def hook(cap, band):
 # FILTER BESIDE THE NMOS BAND
 # The chain runs down and up the three resistors, vbnc_raw at the top of the first and
 # vbnc at the foot of the last, next to the filter capacitor.
-filter_x = x_nmos + WELL_MARGIN + 2.5
+
 filter_heads = {}
-x = filter_x
+x = x_nmos + WELL_MARGIN + 2.5
 for name, flip in (("Xfilter1", True), ("Xfilter2", False), ("Xfilter3", True)):
-    heads, x1, res_top = resistor(name, x, 1.0, flip)
+    heads, x1, _ = resistor(name, x, 1.0, flip)
     filter_heads[name] = heads
     x = x1 + 1.6
 for first, second in (("Xfilter1", "Xfilter2"), ("Xfilter2", "Xfilter3")):

@@ -35,8 +35,8 @@ Xsink_vbp vbp vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
 * VBPC
 * The vbpc and vbnc branches run at half a unit (5 uA), so that the block stays under its
 * 70 uA budget where Iref peaks (hot, res bcs). Their resistors are twice as long.
-* 91.5 kohm drops 0.47 V at tt, the headroom left to the PMOS sources. 356 um in twelve
-* segments, which the model lengthens by the eleven bends.
+* 91.5 kohm drops 0.47 V at tt, the headroom left to the PMOS sources. Twelve segments of
+* 28.5 um, which the model counts as 356 um with the eleven bends.
 Xdrop_vbpc vdd vbpc_top vss rppd w=1u l=28.5u b=11
 * half a PMOS cascode unit, source 0.47 V below vdd like the core's cascodes
 Xdiode_vbpc vbpc vbpc vbpc_top vdd sg13_hv_pmos w=5u l=0.5u
@@ -51,8 +51,8 @@ Xcascode_vbnc vbnc_raw vbpc vbnc_top vdd sg13_hv_pmos w=5u l=0.5u
 * device at their density spread cn 17 mV wider from -40 to 85 C.
 Xdiode_vbnc vbnc_raw vbnc_raw vbnc_lift vss sg13_hv_nmos w=5u l=0.45u
 * 79 kohm puts the cascode sources (cn) 0.35 V above sgnd at tt, 0.12 V over the sinks' Vdsat. Higher,
-* the pair and the NMOS cascode run out of Vds when hot with fast NMOS at 3.0 V
-* 310 um in ten segments
+* the pair and the NMOS cascode run out of Vds when hot with fast NMOS at 3.0 V. Ten
+* segments of 29.86 um, 310 um with the nine bends.
 Xlift_vbnc vbnc_lift sgnd vss rppd w=1u l=29.86u b=9
 
 * VBNC FILTER

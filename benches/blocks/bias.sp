@@ -58,13 +58,20 @@ Xmirror_cascode1 mirror_drain vbpc mirror1 vdd sg13_hv_pmos w=200u l=0.5u ng=20
 Xmirror_cascode2 mirror_drain vbpc mirror2 vdd sg13_hv_pmos w=200u l=0.5u ng=20
 Vmirror_drain mirror_drain 0 pwl 0 0 {tramp} 1.5
 
+* REFERENCE COPY
+* One NMOS sink unit on vbn, its drain held at the level of cn, carries the reference current
+* outside the block.
+Xreference reference vbn vss vss sg13_hv_nmos w=13.3u l=4u ng=2
+Vreference reference_hold reference 0
+Vreference_hold reference_hold 0 0.35
+
 * STAGE-2 LOAD
 Xload load vbp vdd vdd sg13_hv_pmos w=1365u l=1u ng=210
 Vload load 0 pwl 0 0 {tramp} 1.65
 
 .save v(vdd) v(vss) v(sgnd) v(vbp) v(vbpc) v(vbn) v(vbnc) v(cn1) v(tail_top) v(mirror1)
-.save i(vblock) i(vtail) i(vload) i(vsink1) i(vsink2) i(vdrain1) i(vdrain2) v(xbias.right_top)
-.save @n.xbias.xsingle.nsg13_hv_nmos[ids] @n.xbias.xsense.nsg13_hv_nmos[ids]
+.save i(vblock) i(vtail) i(vload) i(vsink1) i(vsink2) i(vdrain1) i(vdrain2) i(vreference)
+.save v(xbias.right_top) v(xbias.kick)
 
 .control
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
@@ -74,8 +81,7 @@ set num_threads=1
 set failures = 0
 tran 2n $&tstop 0 20n
 
-let iref = @n.xbias.xsingle.nsg13_hv_nmos[ids]
-let startup = @n.xbias.xsense.nsg13_hv_nmos[ids]
+let iref = i(vreference)
 let tail = i(vtail)
 let load = i(vload)
 let sink = i(vsink1)
@@ -142,7 +148,7 @@ let sink1_amp = 0
 let sink2_amp = 0
 let cascode1_amp = 0
 let block_amp = 1e9
-let startup_amp = 1e9
+let kick_node = 1e9
 let vbp_v = -1
 let vbpc_v = -1
 let vbn_v = -1
@@ -164,7 +170,7 @@ meas tran vbn_v find v(vbn) at=$&at
 meas tran vbnc_v find v(vbnc) at=$&at
 meas tran cn_v find cn at=$&at
 meas tran block_amp find block at=$&at
-meas tran startup_amp find startup at=$&at
+meas tran kick_node find v(xbias.kick) at=$&at
 meas tran supply_v find v(vdd) at=$&at
 meas tran source_node find v(xbias.right_top) at=$&at
 meas tran tail_node find v(tail_top) at=$&at
@@ -176,21 +182,23 @@ let sink1_ua = sink1_amp*1e6
 let sink2_ua = sink2_amp*1e6
 let cascode1_ua = cascode1_amp*1e6
 let block_ua = block_amp*1e6
-let startup_ua = startup_amp*1e6
+let kick_mv = kick_node*1e3
 let source_headroom = supply_v - source_node
 let tail_headroom = supply_v - tail_node
 let mirror_headroom = supply_v - mirror_node
 print iref_ua tail_ua load_ua sink1_ua sink2_ua cascode1_ua
 print vbp_v vbpc_v vbn_v vbnc_v cn_v
 print source_headroom tail_headroom mirror_headroom
-print block_ua startup_ua
+print block_ua kick_mv
 if iref_ua < 1
   echo "MISS: the multiplier did not start"
   let count = $failures + 1
   set failures = "$&count"
 end
-if startup_ua > 1
-  echo "MISS: start-up current above 1 uA in normal operation"
+* The sense device holds the kick node down against the pull-up once the multiplier runs.
+* Above 0.1 V the kick devices would start to draw current from vbpi and vbpc.
+if kick_mv > 100
+  echo "MISS: kick node above 0.1 V in normal operation"
   let count = $failures + 1
   set failures = "$&count"
 end
