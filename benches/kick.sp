@@ -5,7 +5,7 @@ Vss vss 0 0
 Vpd pd 0 0
 
 * INPUT: out 2.5 V for the first kick, 0.3 V for the second
-Vin src 0 pwl(0 0.625 7u 0.625 7.01u 0.075)
+Vin src 0 pwl(0 0.625 6.5u 0.625 6.51u 0.075)
 Rs src inp 50
 
 * TOP LEVEL
@@ -17,17 +17,17 @@ Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
 Xdivider out inn 0 en vss divider
 
 * SAMPLING CAPACITOR, precharged to 0.3 V, then to 2.5 V
-Vpre pre 0 pwl(0 0.3 7u 0.3 7.01u 2.5)
+Vpre pre 0 pwl(0 0.3 6.5u 0.3 6.51u 2.5)
 Spre pre samp prectl 0 swpre
-Vprectl prectl 0 pwl(0 1 5u 1 5.001u 0 7.02u 0 7.021u 1 12u 1 12.001u 0)
+Vprectl prectl 0 pwl(0 1 5u 1 5.001u 0 6.52u 0 6.521u 1 8.5u 1 8.501u 0)
 .model swpre sw vt=0.5 vh=0.1 ron=10 roff=1e13
 Csamp samp 0 10p
 
-* SAMPLING SWITCH: kit transmission gate, closed at 5.01 us and 12.01 us
+* SAMPLING SWITCH: kit transmission gate, closed at 5.01 us and 8.51 us
 XMsn out gate samp vss sg13_hv_nmos w=40u l=0.45u ng=4
 XMsp out gateb samp vdd sg13_hv_pmos w=80u l=0.4u ng=8
-Vgate gate 0 pwl(0 0 5.01u 0 5.011u {vdd} 7u {vdd} 7.001u 0 12.01u 0 12.011u {vdd})
-Vgateb gateb 0 pwl(0 {vdd} 5.01u {vdd} 5.011u 0 7u 0 7.001u {vdd} 12.01u {vdd} 12.011u 0)
+Vgate gate 0 pwl(0 0 5.01u 0 5.011u {vdd} 6.5u {vdd} 6.501u 0 8.51u 0 8.511u {vdd})
+Vgateb gateb 0 pwl(0 {vdd} 5.01u {vdd} 5.011u 0 6.5u 0 6.501u {vdd} 8.51u {vdd} 8.511u 0)
 
 * FORWARD BIAS AT THE FOLDING NODES
 * The pair's P+ drains sit in its well on tail, the sinks' N+ drains and the cascodes' N+
@@ -54,7 +54,7 @@ XRcasc 0 nsub nsub 0 sg13_hv_nmos w=100u l=0.45u ng=16
 set num_threads=1
 save v(out) v(inp) v(fpair) v(fsub)
 save @n.xrpair.nsg13_hv_pmos[ijd] @n.xrsink.nsg13_hv_nmos[ijd] @n.xrcasc.nsg13_hv_nmos[ijs]
-tran 0.5n 14u 0 1n
+tran 0.5n 10u 0 1n
 
 * FORWARD BIAS AND JUNCTION CURRENT
 meas tran pair_forward_v max v(fpair) from=4.9u
@@ -70,23 +70,23 @@ let junction_ua = max(jpair_ua, jsink_ua + jcasc_ua)
 
 * RECOVERY to 0.5 mV of the settled output
 * An output that missed four times the input has not recovered, and gets the whole window.
-meas tran finalh avg v(out) from=6.5u to=7u
-meas tran inh avg v(inp) from=6.5u to=7u
+meas tran finalh avg v(out) from=6u to=6.5u
+meas tran inh avg v(inp) from=6u to=6.5u
 let errh = abs(v(out) - finalh)
-meas tran lasth when errh=0.5m cross=last from=5.01u to=7u
-meas tran finall avg v(out) from=13.5u to=14u
-meas tran inl avg v(inp) from=13.5u to=14u
+meas tran lasth when errh=0.5m cross=last from=5.01u to=6.5u
+meas tran finall avg v(out) from=9.5u to=10u
+meas tran inl avg v(inp) from=9.5u to=10u
 let errl = abs(v(out) - finall)
-meas tran lastl when errl=0.5m cross=last from=12.01u to=14u
+meas tran lastl when errl=0.5m cross=last from=8.51u to=10u
 let recover_high_ns = (lasth - 5.01u)*1e9
-let recover_low_ns = (lastl - 12.01u)*1e9
+let recover_low_ns = (lastl - 8.51u)*1e9
 if abs(finalh - 4*inh) > 5m
   echo "* output at $&finalh V after the first kick, expected four times $&inh V"
-  let recover_high_ns = (7u - 5.01u)*1e9
+  let recover_high_ns = (6.5u - 5.01u)*1e9
 end
 if abs(finall - 4*inl) > 5m
   echo "* output at $&finall V after the second kick, expected four times $&inl V"
-  let recover_low_ns = (14u - 12.01u)*1e9
+  let recover_low_ns = (10u - 8.51u)*1e9
 end
 let recover_ns = max(recover_high_ns, recover_low_ns)
 echo "pair_forward_v = $&pair_forward_v"
