@@ -442,12 +442,10 @@ class Band:
         self.tracks[net] = y
 
     def place(self, blocks, x):
-        self.blocks = []
         for rows, pattern, swap, lower, least in blocks:
             if len(rows) != len(self.rows):
                 raise ValueError(f"{len(rows)} rows for a band of {len(self.rows)}")
             width = max([least] + [row.width for row in rows])
-            self.blocks.append((x, x + width))
             for row, y in zip(rows, self.rows):
                 row.draw(x + (width - row.width) / 2, y, reach=(x, x + width))
             split = self.taps[lower] + TAP_H / 2 if lower else None
