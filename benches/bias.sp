@@ -30,7 +30,7 @@ meas tran source avg i(Vsource_read) from=18u to=20u
 meas tran supply avg i(Vdd) from=18u to=20u
 let iref_ua = sink*1e6
 let source_ua = source*1e6
-let block_ua = -supply*1e6 - iref_ua - source_ua
+let block_ua = -supply*1e6 - source_ua
 echo "iref_ua = $&iref_ua"
 echo "source_ua = $&source_ua"
 echo "block_ua = $&block_ua"
