@@ -121,7 +121,8 @@ the schematic ones (settle at tt: 57 s against 3.9 s, ``signoff sim ... settle -
 Start-up chain stalled with the kick disabled
 ---------------------------------------------
 
-With the kick devices' gates tied to vss (the planted kick fault), the start-up run with the
+With the kick devices' gates tied to vss (the planted kick fault as it was before the bias was
+drawn), the start-up run with the
 10 ns ramp stopped at ff_cold with "timestep too small", and with 1 pF on the pd pin the same
 happened to the intact circuit at tt. The inner nodes of the ten-device pull-up chain (0.3 um by
 10 um each) swung to -4.8 V while the supply ramped, a wave that ran down the chain over 200 ns.
@@ -213,3 +214,29 @@ A node and a parameter of the Verilog-A model were both named creep. OpenVAF ref
 and some fitting runs made outside make loaded the older build/cesdriveamp.osdi without saying
 so. The node was renamed. Only runs made through make, which rebuilds the .osdi from the .va
 first, are quoted anywhere.
+
+Pull-up well notched against the PMOS band
+------------------------------------------
+
+The first bias layout put the start-up pull-up's tap 0.5 um above the PMOS band's top tap in one
+L-shaped N-well, and the kit's deck flagged NW.e1 and NBL.b at the well's inner corner
+(``signoff run signoff/bias.toml --only drc,lvs``). The pull-up now has a well of its own 2 um
+above the band, with its own taps.
+
+Kick bench slowed by the extracted bias
+---------------------------------------
+
+With the bias extracted (about 360 more MOS fingers and 250 wire capacitors), the kick bench took
+120 s at tt against 95 s with the bias from its netlist. Its idle windows were shortened from
+14 to 8 us (first kick at 3.01 us, second at 6.51 us). The recovery figures did not move
+(140.27 and 75.96 ns at ss_cold before and after), and the run takes 67 s at ss_cold with core
+and bias extracted (``signoff sim ... kick --corner ss_cold``).
+
+Start-up fault too close to its limit
+-------------------------------------
+
+The start-up fault had to become a size that the bias layout script reads, so the kick devices
+were lengthened. At 200 um the multiplier still woke at about 9.7 us at tt and about 10 us at
+ss_cold against the 10 us limit (block testbench, 1 us ramp), too close to be caught at every
+corner. The fault uses 400 um, which takes about 19 us, and the start-up row reads 16.5 us (its
+whole window) in all 12 runs of the faults group.
