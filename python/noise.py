@@ -8,6 +8,9 @@ from spicedata import read_raw
 PLOTNAME = "Noise Spectral Density Curves"
 SUM_TOLERANCE = 1e-4  # relative, parts against their total
 
+# The element that each of the kit's subcircuits holds, which ngspice names its noise after
+ELEMENTS = {"rppd": "nr1", "sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
+
 
 @dataclass
 class NoiseData:
@@ -24,6 +27,7 @@ class NoiseReadout:
     input_density: float  # V/rtHz, input-referred after exclusions
     gain: float  # output over input, magnitude
     devices: dict  # name -> V/rtHz at the output
+    groups: dict = None  # (block, kind) -> (names that make noise, silent names, V/rtHz at the output)
 
 
 def _split(names):
@@ -129,22 +133,45 @@ def _match(devices, patterns, purpose):
     return matched
 
 
+def thermal_group(data, at, block, kind):
+    """Devices of one kind inside one block, which together must make noise.
+
+    Devices are found by the kit's element name under the block's instance
+    path, so that extraction's renumbering does not matter. A device that is
+    exactly silent at every frequency is a shorted dummy and is set aside.
+    """
+    if kind not in ELEMENTS:
+        raise ValueError(f"unknown device kind '{kind}' (known: {', '.join(ELEMENTS)})")
+    pattern = f"n.{block}.*.{ELEMENTS[kind]}"
+    found = [name for name in data.devices if fnmatchcase(name, pattern)]
+    if not found:
+        raise ValueError(f"no {kind} inside {block} ({pattern})")
+    silent = [name for name in found if not np.any(data.devices[name])]
+    active = [name for name in found if name not in silent]
+    values = {name: interpolate(data.frequency, data.devices[name], at) for name in active}
+    below = [name for name, value in values.items() if value < 0]
+    if below:
+        raise ValueError(f"{below[0]} makes negative noise at {at:.4g} Hz")
+    total = sum(values.values())
+    if not total > 0:
+        raise ValueError(f"the {kind} inside {block} make no noise at {at:.4g} Hz")
+    return active, silent, float(np.sqrt(total))
+
+
 def readout(data, at, exclude=(), thermal=()):
     """Input-referred density and device densities at one frequency.
 
     exclude names devices whose noise is taken out of the input-referred
-    figure (the source resistor). Every device matched by thermal must
-    contribute noise. Both take shell-style patterns on the device names,
-    and each pattern must match.
+    figure (the source resistor), by shell-style patterns on the device
+    names, each of which must match. thermal lists (block, kind) pairs whose
+    devices must make noise together (see thermal_group).
     """
     input_density = interpolate(data.frequency, data.input, at)
     output_density = interpolate(data.frequency, data.output, at)
     devices = {name: interpolate(data.frequency, values, at)
                for name, values in data.devices.items()}
 
-    for name in _match(devices, thermal, "expected to make thermal noise"):
-        if not devices[name] > 0:
-            raise ValueError(f"{name} makes no noise at {at:.4g} Hz")
+    groups = {(block, kind): thermal_group(data, at, block, kind) for block, kind in thermal}
     excluded = sum(devices[name] for name in _match(devices, exclude, "excluded"))
     if excluded >= output_density:
         raise ValueError("excluded devices make all of the output noise")
@@ -153,4 +180,5 @@ def readout(data, at, exclude=(), thermal=()):
         frequency=at,
         input_density=float(np.sqrt(input_density * (output_density - excluded) / output_density)),
         gain=float(np.sqrt(output_density / input_density)),
-        devices={name: float(np.sqrt(value)) for name, value in devices.items()})
+        devices={name: float(np.sqrt(value)) for name, value in devices.items()},
+        groups=groups)

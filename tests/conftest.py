@@ -20,10 +20,12 @@ def cases(tmp_path_factory):
     tree = tmp_path_factory.mktemp("cases")
     shutil.copytree(COMMITTED, tree, dirs_exist_ok=True)
     make_cases.main(tree)
-    probe = subprocess.run(["ngspice", "-b", "noise_probe.cir"], cwd=tree / "ngspice",
-                           capture_output=True, text=True, timeout=120)
-    if probe.returncode != 0 or not (tree / "ngspice" / "noise_probe.raw").exists():
-        raise RuntimeError("ngspice could not run ngspice/noise_probe.cir:\n" + probe.stdout + probe.stderr)
+    for deck, raws in (("noise_probe.cir", ["noise_probe.raw"]),
+                       ("noise_divider.cir", ["noise_schematic.raw", "noise_drawn.raw"])):
+        probe = subprocess.run(["ngspice", "-b", deck], cwd=tree / "ngspice",
+                               capture_output=True, text=True, timeout=120)
+        if probe.returncode != 0 or not all((tree / "ngspice" / raw).exists() for raw in raws):
+            raise RuntimeError(f"ngspice could not run ngspice/{deck}:\n" + probe.stdout + probe.stderr)
     return tree
 
 

@@ -2,10 +2,10 @@ import numpy as np
 import pytest
 
 from make_cases import (AMPLIFIER_WHITE, CORNER, DIVIDER, GAIN, SOURCE, SWITCH, thermal)
-from noise import interpolate, read_noise, readout
+from noise import NoiseData, interpolate, read_noise, readout, thermal_group
 from spicedata import SpiceDataError
 
-THERMAL = ["n.xdiv.xrf.*", "n.xdiv.xsw.*"]
+THERMAL = [("xdiv", "rppd"), ("xdiv", "sg13_hv_nmos")]
 
 
 def amplifier_input(frequency):
@@ -54,7 +54,7 @@ def test_log_log_interpolation():
 
 def test_ngspice_probe_source_resistor(cases):
     data = read_noise(cases / "ngspice" / "noise_probe.raw")
-    result = readout(data, 100e3, exclude=["rs"], thermal=["n.xr1.*", "n.xsw.*", "rl"])
+    result = readout(data, 100e3, exclude=["rs"])
     assert result.devices["rs"] == pytest.approx(np.sqrt(thermal(SOURCE)) * result.gain, rel=1e-3)
     total = readout(data, 100e3).input_density
     assert total ** 2 - result.input_density ** 2 == pytest.approx(thermal(SOURCE), rel=1e-3)
@@ -79,16 +79,72 @@ def test_bad_noise_files_fail(cases, case, message):
 def test_silent_switch_fails_only_when_checked(cases):
     data = read_noise(cases / "noise_silent_switch" / "noise.raw")
     readout(data, 100e3, exclude=["rs"])
-    with pytest.raises(ValueError, match="makes no noise"):
+    with pytest.raises(ValueError, match="make no noise"):
         readout(data, 100e3, exclude=["rs"], thermal=THERMAL)
 
 
 def test_unknown_pattern_fails(cases):
     data = read_noise(cases / "noise_good" / "noise.raw")
-    with pytest.raises(ValueError, match="no device matches"):
-        readout(data, 100e3, thermal=["n.xdiv.xrg.*"])
+    with pytest.raises(ValueError, match="no sg13_hv_pmos inside xdiv"):
+        readout(data, 100e3, thermal=[("xdiv", "sg13_hv_pmos")])
+    with pytest.raises(ValueError, match="no rppd inside xdivider"):
+        readout(data, 100e3, thermal=[("xdivider", "rppd")])
+    with pytest.raises(ValueError, match="unknown device kind"):
+        readout(data, 100e3, thermal=[("xdiv", "nmos")])
     with pytest.raises(ValueError, match="no device matches"):
         readout(data, 100e3, exclude=["rsource"])
+
+
+# THERMAL GROUPS UNDER SCHEMATIC AND EXTRACTED NAMES
+
+@pytest.mark.parametrize("raw, block, units, dummies, fingers", [
+    ("noise_schematic.raw", "xdiv", ["n.xdiv.xrf.nr1", "n.xdiv.xrg.nr1"],
+     ["n.xdiv.xdummy1.nr1", "n.xdiv.xdummy2.nr1"], ["n.xdiv.xswitch.nsg13_hv_nmos"]),
+    ("noise_drawn.raw", "xdrawn", ["n.xdrawn.x1.nr1", "n.xdrawn.x4.nr1"],
+     ["n.xdrawn.x3.nr1", "n.xdrawn.x6.nr1"],
+     ["n.xdrawn.x0.nsg13_hv_nmos", "n.xdrawn.x2.nsg13_hv_nmos", "n.xdrawn.x5.nsg13_hv_nmos"]),
+])
+def test_groups_skip_shorted_dummies(cases, raw, block, units, dummies, fingers):
+    data = read_noise(cases / "ngspice" / raw)
+    result = readout(data, 100e3, thermal=[(block, "rppd"), (block, "sg13_hv_nmos")])
+    active, silent, density = result.groups[(block, "rppd")]
+    assert sorted(active) == units and sorted(silent) == dummies
+    assert density == pytest.approx(np.sqrt(sum(result.devices[name] ** 2 for name in units)))
+    active, silent, density = result.groups[(block, "sg13_hv_nmos")]
+    assert sorted(active) == fingers and silent == []
+    assert density > 0
+
+
+def test_both_namings_give_one_divider(cases):
+    schematic = readout(read_noise(cases / "ngspice" / "noise_schematic.raw"), 100e3,
+                        thermal=[("xdiv", "rppd"), ("xdiv", "sg13_hv_nmos")])
+    drawn = readout(read_noise(cases / "ngspice" / "noise_drawn.raw"), 100e3,
+                    thermal=[("xdrawn", "rppd"), ("xdrawn", "sg13_hv_nmos")])
+    for kind in ("rppd", "sg13_hv_nmos"):
+        assert drawn.groups[("xdrawn", kind)][2] == pytest.approx(
+            schematic.groups[("xdiv", kind)][2], rel=1e-6)
+
+
+@pytest.mark.parametrize("raw, block", [("noise_schematic.raw", "xdrawn"),
+                                        ("noise_drawn.raw", "xdiv")])
+def test_silent_block_fails(cases, raw, block):
+    data = read_noise(cases / "ngspice" / raw)
+    with pytest.raises(ValueError, match=f"the rppd inside {block} make no noise"):
+        readout(data, 100e3, thermal=[(block, "rppd")])
+
+
+def test_negative_device_in_group_fails():
+    frequency = np.array([1e4, 1e5, 1e6])
+    devices = {"n.xdiv.x1.nr1": np.full(3, 2e-18), "n.xdiv.x2.nr1": np.full(3, -1e-18),
+               "n.xdiv.x3.nr1": np.zeros(3)}
+    data = NoiseData(frequency=frequency, input=np.full(3, 1e-18), output=np.full(3, 1e-18),
+                     devices=devices, terms={name: [] for name in devices})
+    with pytest.raises(ValueError, match="x2.nr1 makes negative noise"):
+        thermal_group(data, 1e5, "xdiv", "rppd")
+    devices["n.xdiv.x2.nr1"] = np.full(3, 1e-18)
+    active, silent, density = thermal_group(data, 1e5, "xdiv", "rppd")
+    assert active == ["n.xdiv.x1.nr1", "n.xdiv.x2.nr1"] and silent == ["n.xdiv.x3.nr1"]
+    assert density == pytest.approx(np.sqrt(3e-18))
 
 
 def test_excluding_everything_fails(cases):

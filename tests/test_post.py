@@ -162,7 +162,7 @@ def test_settle_truncated_record_fails(cases, monkeypatch, capsys, tmp_path):
 
 def test_noise_good(cases, monkeypatch, capsys):
     code, figures, _ = call("noise", cases / "noise_good", monkeypatch, capsys,
-                            ["--exclude", "rs", "--thermal", "n.xdiv.xrf.*", "n.xdiv.xsw.*"])
+                            ["--exclude", "rs", "--thermal", "xdiv:rppd", "xdiv:sg13_hv_nmos"])
     expected = (thermal(DIVIDER) + thermal(SWITCH) + AMPLIFIER_WHITE ** 2 * (1 + CORNER / 1e5)
                 + 1e-18 * 1e-2 / 16)
     assert code == 0 and set(figures) == {"en_nv"}
@@ -182,9 +182,10 @@ def test_noise_table_is_comment(cases, monkeypatch, capsys):
     ("noise_unsquared", ["--exclude", "rs"]),
     ("noise_no_devices", []),
     ("noise_missing_device", ["--exclude", "rs"]),
-    ("noise_silent_switch", ["--exclude", "rs", "--thermal", "n.xdiv.xsw.*"]),
+    ("noise_silent_switch", ["--exclude", "rs", "--thermal", "xdiv:sg13_hv_nmos"]),
     ("noise_good", ["--exclude", "rs", "--frequency", "20e6"]),
-    ("noise_good", ["--exclude", "rs", "--thermal", "n.xdiv.xrg.*"]),
+    ("noise_good", ["--exclude", "rs", "--thermal", "xdivider:rppd"]),
+    ("noise_good", ["--exclude", "rs", "--thermal", "xdiv"]),
 ])
 def test_noise_bad_fails(cases, monkeypatch, capsys, case, argv):
     code, figures, err = call("noise", cases / case, monkeypatch, capsys, argv)

@@ -10,5 +10,6 @@ The data files in this folder are generated, by make_cases.py or by ngspice from
 | garbled/*.txt | make_cases.py | a good wrdata file and damaged copies of it |
 | ngspice/probe_loop.txt, ngspice/probe_step.txt | ngspice 45 from ngspice/probe.cir | the same two-pole loop gain built from ideal sources, and the step of a 1 ns RC |
 | ngspice/noise_probe.raw | ngspice 45 from ngspice/noise_probe.cir, at test time | noise of an sg13_hv_nmos common-source stage loaded by a resistor and by an rppd in series with an sg13_hv_nmos switch, tt models at 27 C |
+| ngspice/noise_schematic.raw, ngspice/noise_drawn.raw | ngspice 45 from ngspice/noise_divider.cir, at test time | noise at fb of two rppd dividers with shorted dummies and an sg13_hv_nmos switch, one under schematic names and one under extracted names, each file with the other divider silent, tt models at 27 C |
 
-The raw noise files are not committed. The tests write them into a temporary copy of this folder, by make_cases.py and by `ngspice -b noise_probe.cir` in ngspice/, so the tests need ngspice and the PDK under /opt/pdk. To regenerate the committed files, run `python3 make_cases.py` here and `ngspice -b probe.cir` in ngspice/.
+The raw noise files are not committed. The tests write them into a temporary copy of this folder, by make_cases.py and by `ngspice -b noise_probe.cir` and `ngspice -b noise_divider.cir` in ngspice/, so the tests need ngspice and the PDK under /opt/pdk. To regenerate the committed files, run `python3 make_cases.py` here and `ngspice -b probe.cir` in ngspice/.
