@@ -28,9 +28,4 @@ Xsecond_p drive pre vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1
 Xenb_n enb drive vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 Xenb_p enb drive vdd vdd sg13_hv_pmos w=5u l=0.4u ng=1
 
-* WIRE LOADS
-* Estimates until the block is drawn
-Xwire_en en vss cparasitic c=50f
-Xwire_enb enb vss cparasitic c=50f
-
 .ends pdctl
