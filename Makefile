@@ -1,9 +1,9 @@
 CONFIG := signoff/cesdriveamp.toml
 BENCHES := function current startup closed loop settle ground noise offset op kick model
 BLOCKS := divider pdctl bias
-DRAWN := core
+DRAWN := core divider pdctl
 # the whole circuit first, then one configuration a drawn block
-CONFIGS := $(CONFIG) signoff/core.toml
+CONFIGS := $(CONFIG) signoff/core.toml signoff/divider.toml signoff/pdctl.toml
 PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -37,14 +37,14 @@ foreach level 0.3 1.65 2.5
   let ratio = v(fb)/v(out)
   let ratio_error_pct = 1e9
   let ratio_error_pct = abs(100*(4*ratio - 1))
-  let unit_ohm = 1e9
-  let unit_ohm = (v(out) - v(xdivider.tap1))/current
+  let half_ohm = 1e9
+  let half_ohm = (v(out) - v(xdivider.rf1))/current
   let ron_ohm = 1e9
   let ron_ohm = v(xdivider.bottom)/current
   let vss_share = 1e9
   let vss_share = abs(i(vvss))/current
   echo "vout = $level"
-  print current unit_ohm ratio_error_pct ron_ohm vss_share
+  print current half_ohm ratio_error_pct ron_ohm vss_share
   if ratio_error_pct gt 0.15
     echo "MISS: ratio error above the switch's 0.15 % share of gain error"
     let count = $failures + 1
@@ -108,8 +108,8 @@ foreach level 2.5 -2.5
   op
   let current = -i(vout)
   let ratio = v(fb)/v(out)
-  let upper_ohm = (v(out) - v(fb))/(3*current)
-  let lower_ohm = (v(fb) - v(xdivider.bottom))/current
+  let upper_ohm = (v(out) - v(fb))/(6*current)
+  let lower_ohm = (v(fb) - v(xdivider.bottom))/(2*current)
   let ron_ohm = v(xdivider.bottom)/current
   let kt4 = 4*boltzmann*(v(temperature) + 273.15)
   let upper = kt4*upper_ohm*ratio^2
@@ -121,11 +121,11 @@ foreach level 2.5 -2.5
   noise v(fb) vout lin 1 100k 100k 1
   echo "vout = $level"
 
-  * units
+  * half units
   let flicker_sum = 0
   let negative = 0
   let position = 0
-  foreach unit xrf1 xrf2 xrf3 xrg
+  foreach unit xrf1 xrf2 xrf3 xrf4 xrf5 xrf6 xrg1 xrg2
     let position = position + 1
     let thermal = -1
     let thermal = "onoise_n.xdivider.$unit[1].nr1_body thermal noise" + "onoise_n.xdivider.$unit[1].nr1_end 1 resistance thermal noise" + "onoise_n.xdivider.$unit[1].nr1_end 2 resistance thermal noise"
@@ -134,7 +134,7 @@ foreach level 2.5 -2.5
     let flicker_sum = flicker_sum + flicker
     let negative = negative + (thermal lt 0) + (flicker lt 0)
     let expected = $upper
-    if position gt 3
+    if position gt 6
       let expected = $lower
     end
     let thermal_to_4ktr = -1
