@@ -18,6 +18,8 @@ WIDE_W = 1.6        # Metal4 tracks of the divider current
 # right half of the array, so that the drops from Rg's foot and the left dummy pass beside it.
 switch = split_rows("nmosHV", "Xswitch", 2)
 resistors = [name for name, entry in DEVICES.items() if entry["model"] == "rppd"]
+if len({(DEVICES[name]["w"], DEVICES[name]["l"]) for name in resistors}) != 1:
+    raise RuntimeError("the array needs equal half units")
 unit_cell, unit_boxes = pcell("rppd", w=um(DEVICES[resistors[0]]["w"]),
                               l=um(DEVICES[resistors[0]]["l"]), b=0)
 implant = extent(unit_boxes[PSD])

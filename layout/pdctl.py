@@ -106,7 +106,8 @@ TOP.check()
 
 # LABELS
 for net in ("vdd", "vss", "pd", "en", "enb"):
-    left = min(box[0] for n, box in TOP.wires[METAL2] if n == net and abs(box[1] - track_y[net]) < 1e-3)
+    left = min(box[0] for n, box in TOP.wires[METAL2]
+               if n == net and abs(box[1] - track_y[net]) < 1e-3)
     TOP.label(net, METAL2, left + 0.2, track_y[net] + TRACK_H / 2)
 
 finish()

@@ -989,9 +989,16 @@ def document(context):
         lines += wrap("The core's GDS was not built when this page was generated, so its size "
                       "is not given.")
     else:
-        lines += wrap(f"The core (both stages and the compensation capacitors) is {size[0]:.1f} by "
-                      f"{size[1]:.1f} um ({size[0] * size[1]:,.0f} um2), read from "
-                      "build/gds/core.gds. Bias, pdctl and the divider are not drawn.")
+        config = context["config"]
+        drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+        undrawn = [cell for cell in config["library"].get("cells", []) if cell not in drawn]
+        text = (f"The core (both stages and the compensation capacitors) is {size[0]:.1f} by "
+                f"{size[1]:.1f} um ({size[0] * size[1]:,.0f} um2), read from "
+                "build/gds/core.gds.")
+        if undrawn:
+            verb = "is" if len(undrawn) == 1 else "are"
+            text += f" {join_words(undrawn).capitalize()} {verb} not drawn."
+        lines += wrap(text)
     lines += image("core_layout.png", "The core's layout, drawn from the PDK's PCells.")
 
     lines += heading("Not met", "-")

@@ -27,7 +27,7 @@ class NoiseReadout:
     input_density: float  # V/rtHz, input-referred after exclusions
     gain: float  # output over input, magnitude
     devices: dict  # name -> V/rtHz at the output
-    groups: dict = None  # (block, kind) -> (names that make noise, silent names, V/rtHz at the output)
+    groups: dict = None  # (block, kind) -> (noisy names, silent names, V/rtHz at the output)
 
 
 def _split(names):
