@@ -7,6 +7,7 @@
 * to sgnd.
 * 10 um wide: 1/f noise at the divider's 520 uA and ratio matching
 * 25.4 um long: 0.667 kohm a half unit at res_typ, heads included
+* The right half of Rf runs from right to left, so that it ends at fb beside Rg.
 Xdummy1 sgnd sgnd vss rppd w=10u l=25.4u b=0
 Xrf1 out rf1 vss rppd w=10u l=25.4u b=0
 Xrf2 rf1 rf2 vss rppd w=10u l=25.4u b=0
