@@ -1,9 +1,9 @@
 CONFIG := signoff/cesdriveamp.toml
 BENCHES := function current startup closed loop settle ground noise offset op kick model record
 BLOCKS := divider pdctl bias
-DRAWN := core bias
+DRAWN := core bias divider pdctl
 # the whole circuit first, then one configuration a drawn block
-CONFIGS := $(CONFIG) signoff/core.toml signoff/bias.toml
+CONFIGS := $(CONFIG) signoff/core.toml signoff/bias.toml signoff/divider.toml signoff/pdctl.toml
 PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
