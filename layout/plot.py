@@ -22,6 +22,7 @@ STYLE = {
     "NWell": ("NWell.drawing", "#9ccc65", 0.25),
     "Activ": ("Activ.drawing", "#2e7d32", 0.55),
     "GatPoly": ("GatPoly.drawing", "#d32f2f", 0.65),
+    "PolyRes": ("PolyRes.drawing", "#f48fb1", 0.60),
     "Metal1": ("Metal1.drawing", "#1565c0", 0.40),
     "Metal2": ("Metal2.drawing", "#ef6c00", 0.40),
     "Metal3": ("Metal3.drawing", "#8e24aa", 0.35),

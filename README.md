@@ -126,7 +126,7 @@ worst), and a planted fault that pulls the substrate ties away from the power-do
 layout/rules.py measures LU.b (stricter than the kit's deck) and the wide-metal spacing rules
 on the GDS.
 
-![core layout](doc/core_layout.png)
+![layouts of the four blocks](doc/layout.png)
 
 ## Use
 
