@@ -236,8 +236,8 @@ def stage2_lines(text):
 
 def check_netlist(run, folder):
     """The run simulated the core it stands for: extracted, or with the expected stage 2."""
-    blocks = set(run.netlists.removeprefix("Schematic of ").split(", "))
-    if not run.netlists.startswith("Schematic of"):
+    blocks = simruns.schematic_blocks(run.netlists)
+    if blocks is None:
         run.fail(f"the tool named no netlists ({run.netlists or 'no line'})")
     elif (not run.source.stage2) == ("core" in blocks):
         kind = "the schematic" if "core" in blocks else "the extraction"

@@ -49,18 +49,19 @@ MISS_LINE = re.compile(r"^MISS: (.*)$")
 
 
 def netlist_note(runs):
-    """Say where the core came from: signoff names only the blocks it ran from schematics."""
-    named = [set(run.source.removeprefix("Schematic of ").split(", "))
-             for run in runs if run.bench in WHOLE and run.source.startswith("Schematic of")]
+    """Say where each block came from: signoff names only the blocks it ran from schematics."""
+    named = [simruns.schematic_blocks(run.source) for run in runs if run.bench in WHOLE]
+    named = [blocks for blocks in named if blocks is not None]
     if not named:
         return "No whole-circuit run named its netlists."
+    if all(not blocks for blocks in named):
+        return ("In the whole-circuit runs every block is therefore extracted from its layout "
+                "(capacitance only).")
     if all("core" in blocks for blocks in named):
-        return ("Every figure here therefore comes from the schematics, with their estimated "
-                "wire loads, and none from an extracted layout.")
+        return "Every figure here therefore comes from the schematics, and none from a layout."
     if not any("core" in blocks for blocks in named):
         return ("In the whole-circuit runs the core is therefore extracted from its layout "
-                "(capacitance only), and the blocks named run from their schematics with "
-                "estimated wire loads.")
+                "(capacitance only), and the blocks named run from their schematics.")
     return "Some whole-circuit runs used the core's schematic and some its extraction."
 
 

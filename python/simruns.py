@@ -23,6 +23,19 @@ def number_or_none(text):
     return value if math.isfinite(value) else None
 
 
+def schematic_blocks(netlists):
+    """Blocks that a run took from their schematics, from the netlists that signoff names.
+
+    With every block drawn, signoff says "Configured netlists" (or "Extracted netlists")
+    instead of naming any. None means that the run named no netlists at all.
+    """
+    if netlists.startswith("Schematic of "):
+        return set(netlists.removeprefix("Schematic of ").split(", "))
+    if netlists in ("Configured netlists", "Extracted netlists"):
+        return set()
+    return None
+
+
 def read_stdout(run, deck, stdout, stderr, judge):
     """Row verdicts and named netlists of one `signoff sim` run, with every line accounted for.
 

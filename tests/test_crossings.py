@@ -298,9 +298,11 @@ def test_main_refuses_more_jobs():
 
 # NETLIST NOTE
 @pytest.mark.parametrize("sources, expected", [
-    (["Schematic of pdctl, bias, core, divider"], "none from an extracted layout"),
+    (["Schematic of pdctl, bias, core, divider"], "none from a layout"),
     (["Schematic of pdctl, bias, divider"], "core is therefore extracted"),
     (["Schematic of pdctl, bias, divider", "Schematic of pdctl, bias, core, divider"], "Some"),
+    (["Configured netlists"], "every block is therefore extracted"),
+    (["Configured netlists", "Schematic of bias"], "core is therefore extracted"),
 ])
 def test_netlist_note(sources, expected):
     runs = [crossings.Run(corner="tt", bench="function", source=source) for source in sources]
