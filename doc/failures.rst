@@ -240,3 +240,16 @@ were lengthened. At 200 um the multiplier still woke at about 9.7 us at tt and a
 ss_cold against the 10 us limit (block testbench, 1 us ramp), too close to be caught at every
 corner. The fault uses 400 um, which takes about 19 us, and the start-up row reads 16.5 us (its
 whole window) in all 12 runs of the faults group.
+
+Noise check lost with the divider extracted
+-------------------------------------------
+
+With the divider drawn, the noise bench's post script stopped at every output level with "no
+device matches 'n.xdut.xdivider.xr*.nr1'" (``signoff sim ... noise --corner tt``). Extraction
+renumbers the half units (x5.nr1 to x123.nr1), splits the return switch into its 120 fingers,
+and keeps the two dummies, which read exactly zero. The check now finds the kit's rppd and
+sg13_hv_nmos inside xdut.xdivider by their device kind, sets aside devices that are zero at
+every frequency, and requires each group's sum above zero and no device below zero. On the
+extracted divider the switch's fingers sum to 1.007 times 4kT Ron at tt (Ron 1.163 ohm), 1.009
+at ss_hot and 1.005 at ff_cold, with no finger below zero (a scratch deck at out 2.5 V, not
+kept).
