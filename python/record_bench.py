@@ -8,7 +8,8 @@ import model_record
 from model_bench import (BenchError, environment, input_noise, run_all, run_deck, run_jobs)
 
 # The fit's own inputs, longest first
-CIRCUIT = ["circuit_steps.sp", "circuit_kick.sp", "circuit_loop.sp", "circuit_noise.sp"]
+CIRCUIT = ["circuit_steps.sp", "circuit_kick.sp", "circuit_loop.sp", "circuit_noise.sp",
+           "circuit_sink.sp"]
 
 
 def main(argv=None):
