@@ -45,7 +45,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     localparam real vsoft = 0.01;                           // knee of the soft limits, V
     localparam real gclamp = 1e-3;
     localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
-    localparam real tgate = 1e-12;                          // NMOS gate's small-signal lag, s
+    localparam real tgate = 0.1e-9;                         // NMOS gate's lag at its aim, s
     localparam real vcut = 8 * vsoft;                       // out above its target that cuts the cascode off, V
     localparam real vrisen = 0.02;                          // input rise that lets the slow error grow, V
 
@@ -63,7 +63,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
 
     real rfirst, gm, iup, idown, drive, ifirst, error, risen, creep_gain;
     real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom, excess;
-    real demand, wanted, gap, rate, conduct, overdrive, vds;
+    real demand, wanted, gap, rate, conduct, passed, reach, overdrive, vds;
 
     analog begin
         // INPUT NOISE AND OFFSET
@@ -118,19 +118,22 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         follow = gfollow * (target - V(out));
         limit_src = source - V(out, vss) / rsource;
         limit_src = isoft * softplus(limit_src / isoft);
-        iout = (follow > 0) ? limit_src * tanh(follow / limit_src) : 0;
-        ipos = 0.5 * (iout + sqrt(iout * iout + 1e-18));
+        iout = isoft * softplus(follow / isoft);
+        ipos = limit_src * tanh(iout / limit_src);
 
         // OUTPUT NMOS
         // Its gate (out1) moves no faster than stage 1 charges it, so a sudden sink demand is
-        // met late and let go late. tgate keeps the gate's small-signal lag far above fpair.
+        // met late and let go late. Within vsoft of its aim the gate takes the aim at once, so
+        // the linear loop never sees its lag.
         demand = isoft * softplus(-follow / isoft);
         wanted = min(threshold + sqrt((standing + demand) / gate_gain), V(vdd, vss));
         gap = wanted - V(gate, vss);
         rate = (gap > 0) ? drive_up : drive_down;
-        I(gate, vss) <+ cfirst * ddt(V(gate, vss)) - cfirst * rate * tanh(gap / (rate * tgate))
-                        - cfirst * coupling * conduct * ddt(V(out, vss));
-        overdrive = max(V(gate, vss) - threshold, 0);
+        passed = V(out, vss) - vsoft * softplus((V(out) - target - vcut) / vsoft);
+        I(gate, vss) <+ cfirst * ddt(V(gate, vss) - coupling * passed)
+                        - cfirst * rate * tanh(gap / (rate * tgate));
+        reach = V(gate, vss) + gap / (1 + gap * gap / (vsoft * vsoft));
+        overdrive = vsoft * softplus((reach - threshold) / vsoft);
         vds = min(V(out, vss), overdrive);
         ineg = gate_gain * (2 * overdrive - vds) * vds - standing;
         ineg = isoft * softplus(ineg / isoft);
