@@ -45,7 +45,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     localparam real vsoft = 0.01;                           // knee of the soft limits, V
     localparam real gclamp = 1e-3;
     localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
-    localparam real tgate = 0.1e-9;                         // NMOS gate's lag at its aim, s
+    localparam real tgate = 1e-12;                          // NMOS gate's small-signal lag, s
     localparam real vcut = 8 * vsoft;                       // out above its target that cuts the cascode off, V
     localparam real vrisen = 0.02;                          // input rise that lets the slow error grow, V
 
@@ -63,7 +63,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
 
     real rfirst, gm, iup, idown, drive, ifirst, error, risen, creep_gain;
     real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom, excess;
-    real demand, wanted, gap, rate, conduct, passed, reach, overdrive, vds;
+    real demand, wanted, gap, rate, conduct, passed, overdrive, vds;
 
     analog begin
         // INPUT NOISE AND OFFSET
@@ -123,8 +123,8 @@ module cesdriveamp(inp, inn, out, vdd, vss);
 
         // OUTPUT NMOS
         // Its gate (out1) moves no faster than stage 1 charges it, so a sudden sink demand is
-        // met late and let go late. Within vsoft of its aim the gate takes the aim at once, so
-        // the linear loop never sees its lag.
+        // met late and let go late. tgate keeps the gate's small-signal lag under the
+        // follower's own time constant, so the linear loop does not see it.
         demand = isoft * softplus(-follow / isoft);
         wanted = min(threshold + sqrt((standing + demand) / gate_gain), V(vdd, vss));
         gap = wanted - V(gate, vss);
@@ -132,8 +132,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         passed = V(out, vss) - vsoft * softplus((V(out) - target - vcut) / vsoft);
         I(gate, vss) <+ cfirst * ddt(V(gate, vss) - coupling * passed)
                         - cfirst * rate * tanh(gap / (rate * tgate));
-        reach = V(gate, vss) + gap / (1 + gap * gap / (vsoft * vsoft));
-        overdrive = vsoft * softplus((reach - threshold) / vsoft);
+        overdrive = vsoft * softplus((V(gate, vss) - threshold) / vsoft);
         vds = min(V(out, vss), overdrive);
         ineg = gate_gain * (2 * overdrive - vds) * vds - standing;
         ineg = isoft * softplus(ineg / isoft);
