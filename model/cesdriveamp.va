@@ -5,7 +5,7 @@
 module cesdriveamp(inp, inn, out, vdd, vss);
     inout inp, inn, out, vdd, vss;
     electrical inp, inn, out, vdd, vss;
-    electrical first, pair, slope, noisy, slow, lagged, gate;
+    electrical first, pair, slope, noisy, slow, lagged;
 
     // INPUT
     parameter real vos = 0 from (-0.1:0.1);                 // input offset, V
@@ -26,12 +26,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     parameter real tcreep = 100e-9 from (0:inf);            // time constant of the slow input error, s
     parameter real source = 1e-3 from (0:inf);              // output stage source current at out = vss, A
     parameter real rsource = 1e5 from (0:inf);              // source current's output resistance, ohm
-    parameter real gate_gain = 0.04 from (0:inf);           // output NMOS square-law factor, A/V^2
-    parameter real threshold = 0.7 from (0:inf);            // output NMOS threshold, V
-    parameter real standing = 1e-3 from (0:inf);            // output NMOS standing current, A
-    parameter real drive_up = 50e6 from (0:inf);            // fastest rise of the NMOS gate, V/s
-    parameter real drive_down = 50e6 from (0:inf);          // fastest fall of the NMOS gate, V/s
-    parameter real coupling = 0.5 from [0:inf);             // compensation over the NMOS gate's capacitance
+    parameter real sink = 5e-3 from (0:inf);                // output stage sink current, A
     parameter real cout = 5e-12 from [0:inf);               // capacitance at out, the compensation's share, F
     parameter real low = 0.05 from [0:inf);                 // lowest output above vss, V
     parameter real high = 0.3 from [0:inf);                 // highest output below vdd, V
@@ -45,8 +40,7 @@ module cesdriveamp(inp, inn, out, vdd, vss);
     localparam real vsoft = 0.01;                           // knee of the soft limits, V
     localparam real gclamp = 1e-3;
     localparam real isoft = 1e-6;                           // knee of the source limit at zero, A
-    localparam real tgate = 1e-12;                          // NMOS gate's small-signal lag, s
-    localparam real vcut = 8 * vsoft;                       // out above its target that cuts the cascode off, V
+    localparam real vblock = 0.3;                           // out above its target that stops stage 1, V
     localparam real vrisen = 0.02;                          // input rise that lets the slow error grow, V
 
     // ln(1 + exp(x)) without overflow; limexp would bend it below x for x over 80
@@ -61,9 +55,8 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         end
     endfunction
 
-    real rfirst, gm, iup, idown, drive, ifirst, error, risen, creep_gain;
+    real rfirst, gm, iup, idown, drive, ifirst, error, risen, creep_gain, lift, block;
     real wn, vmid, target, follow, limit_src, iout, ipos, ineg, vtop, vbottom, excess;
-    real demand, wanted, gap, rate, conduct, passed, overdrive, vds;
 
     analog begin
         // INPUT NOISE AND OFFSET
@@ -88,10 +81,9 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         I(slow) <+ cfirst * ddt(V(slow)) + cfirst / tcreep * (V(slow) - creep_gain * error);
 
         // STAGE 1
-        // The compensation's current reaches the NMOS gate (out1) through the cascode only
-        // while out is at or below its target. Above it, the folding node rides up with out,
-        // the cascode is cut off and stage 1 no longer charges the compensation. vcut only
-        // keeps the linear loop clear of the knee.
+        // When the sampling capacitor pushes out above its target faster than the sink follows,
+        // the compensation lifts the folding node and stage 1 stops charging it, so the target
+        // holds until out is back.
         rfirst = 1.0 / (2 * `M_PI * fpole * cfirst);
         gm = gain / rfirst;
         iup = slew_up * cfirst;
@@ -101,8 +93,9 @@ module cesdriveamp(inp, inn, out, vdd, vss);
             ifirst = iup * tanh(drive / iup);
         else
             ifirst = idown * tanh(drive / idown);
-        conduct = 1 / (1 + limexp((V(out) - target - vcut) / vsoft));
-        ifirst = ifirst * conduct;
+        lift = (V(out) - target - vblock) / vsoft;
+        block = (lift > 40) ? 0 : 1 / (1 + exp(lift));
+        ifirst = ifirst * block;
         vmid = 0.5 * (V(vdd) + V(vss));
         vtop = V(vdd) - high;
         vbottom = V(vss) + low;
@@ -118,24 +111,12 @@ module cesdriveamp(inp, inn, out, vdd, vss);
         follow = gfollow * (target - V(out));
         limit_src = source - V(out, vss) / rsource;
         limit_src = isoft * softplus(limit_src / isoft);
-        iout = isoft * softplus(follow / isoft);
-        ipos = limit_src * tanh(iout / limit_src);
-
-        // OUTPUT NMOS
-        // Its gate (out1) moves no faster than stage 1 charges it, so a sudden sink demand is
-        // met late and let go late. tgate keeps the gate's small-signal lag under the
-        // follower's own time constant, so the linear loop does not see it.
-        demand = isoft * softplus(-follow / isoft);
-        wanted = min(threshold + sqrt((standing + demand) / gate_gain), V(vdd, vss));
-        gap = wanted - V(gate, vss);
-        rate = (gap > 0) ? drive_up : drive_down;
-        passed = V(out, vss) - vsoft * softplus((V(out) - target - vcut) / vsoft);
-        I(gate, vss) <+ cfirst * ddt(V(gate, vss) - coupling * passed)
-                        - cfirst * rate * tanh(gap / (rate * tgate));
-        overdrive = vsoft * softplus((V(gate, vss) - threshold) / vsoft);
-        vds = min(V(out, vss), overdrive);
-        ineg = gate_gain * (2 * overdrive - vds) * vds - standing;
-        ineg = isoft * softplus(ineg / isoft);
+        if (follow > 0)
+            iout = limit_src * tanh(follow / limit_src);
+        else
+            iout = sink * tanh(follow / sink);
+        ipos = 0.5 * (iout + sqrt(iout * iout + 1e-18));
+        ineg = ipos - iout;
         I(vdd, out) <+ ipos;
         I(out, vss) <+ ineg;
         I(out, vss) <+ cout * ddt(V(out, vss));

@@ -24,10 +24,6 @@ CREEP_START = 100e-9  # s after an edge, where the creep's exponential is fitted
 CREEP_FLOOR = 20e-6  # V, least distance from the final value that the creep fit uses
 KICK_HIGH = (0.11e-6, 0.6e-6)  # out at 2.5 V, sampling capacitor from 0.3 V
 KICK_LOW = (0.81e-6, 1.3e-6)  # out at 0.3 V, sampling capacitor from 2.5 V
-OUT1 = "v(xdut.xcore.out1)"  # gate of the output NMOS
-HOLD = 1.65  # V at out in circuit_sink.sp
-STANDING_LEVEL = 0.3  # V at out where the NMOS's standing current is given
-GATE_WINDOW = (2e-3, 20e-3)  # A, NMOS currents where its square law is fitted
 
 
 @dataclass
@@ -43,12 +39,7 @@ class Parameters:
     tcreep: float  # s
     source: float  # A at out = vss
     rsource: float  # ohm
-    gate_gain: float  # A/V^2
-    threshold: float  # V
-    standing: float  # A
-    drive_up: float  # V/s
-    drive_down: float  # V/s
-    coupling: float
+    sink: float  # A
     cout: float  # F
     vos: float  # V
     quiescent: float  # A
@@ -341,65 +332,15 @@ def fit_source(kick, rdivider, cout, kick_high=KICK_HIGH):
     return {"source": float(source), "rsource": float(1 / conductance)}
 
 
-def fit_gate(gate, held, rdivider, hold=HOLD, level=STANDING_LEVEL, window=GATE_WINDOW):
-    """Square law, threshold and standing current of the output NMOS from the gate sweep.
-
-    With out held, the current at the lowest out1 is the PMOS's current less the divider's,
-    and the NMOS carries the rest. The root of its current is fitted as a line in out1
-    inside window. Closed around out, the NMOS carries the PMOS's current less the
-    divider's, which is given at level.
-    """
-    gate = np.asarray(gate, dtype=float)
-    sunk = -np.asarray(held, dtype=float)
-    off = float(sunk[np.argmin(gate)])
-    current = sunk - off
-    used = (current > window[0]) & (current < window[1])
-    if np.count_nonzero(used) < 5:
-        raise ValueError(f"only {np.count_nonzero(used)} points of the gate sweep between "
-                         f"{window[0]:g} and {window[1]:g} A")
-    slope, intercept = np.polyfit(gate[used], np.sqrt(current[used]), 1)
-    if not slope > 0:
-        raise ValueError("the NMOS current does not grow with its gate")
-    standing = -off + (hold - level) / rdivider
-    if not standing > 0:
-        raise ValueError(f"standing NMOS current {standing:.4g} A at {level:g} V")
-    return {"gate_gain": float(slope ** 2), "threshold": float(-intercept / slope),
-            "standing": float(standing)}
-
-
-def fit_drive(time, gate, edges=STEP_EDGES, inputs=STEP_INPUTS):
-    """Fastest rise and fall of out1 in the step record, in V/s.
-
-    Stage 1 lifts out1 on the falling steps and pulls it down on the rising ones. Each
-    direction takes the mean of its two steps.
-    """
-    slope = _derivative(time, gate)
-    rates = {"up": [], "down": []}
-    for start, stop, before, after in zip(edges[:-1], edges[1:], inputs[:-1], inputs[1:]):
-        inside = (time > start) & (time < stop)
-        if np.count_nonzero(inside) < 10:
-            raise ValueError("the step record does not cover its edges")
-        if after < before:
-            rates["up"].append(float(slope[inside].max()))
-        else:
-            rates["down"].append(float(-slope[inside].min()))
-    for name, values in rates.items():
-        if len(values) != 2 or min(values) <= 0:
-            raise ValueError(f"out1 does not move {name} at two steps")
-    return float(np.mean(rates["up"])), float(np.mean(rates["down"]))
-
-
-def fit_coupling(slew_up, slew_down, drive_up, drive_down):
-    """Compensation capacitance over the NMOS gate's capacitance.
-
-    In a slewing step stage 1's whole current charges the compensation, which sets the
-    output's slope, and the gate, which sets out1's, so the ratio of the two slopes is the
-    ratio of the capacitances. Lifting out1 goes with a falling output and the other way
-    round, and the two directions are averaged.
-    """
-    if min(slew_up, slew_down, drive_up, drive_down) <= 0:
-        raise ValueError("slopes for the coupling must be positive")
-    return float(0.5 * (drive_up / slew_down + drive_down / slew_up))
+def fit_sink(kick, rdivider, cout, kick_low=KICK_LOW):
+    time, out = kick
+    inside = (time > kick_low[0]) & (time < kick_low[0] + 0.2e-6)
+    slope = _derivative(time[inside], out[inside])
+    index = int(np.argmin(slope))
+    if slope[index] >= 0:
+        raise ValueError("the output does not fall after the low kick")
+    current = -slope[index] * (SAMPLING + cout) - out[inside][index] / rdivider
+    return float(max(current, 1e-4))
 
 
 # NOISE
@@ -443,8 +384,7 @@ def fit(folder):
 
     operating = fit_operating(read_parameters(folder / "operating.par", OPERATING_KEYS))
 
-    step_time, step_vectors = read_wrdata(folder / "steps.txt", names=["v(out)", OUT1],
-                                          scale_name="time")
+    step_time, step_vectors = read_wrdata(folder / "steps.txt", names=["v(out)"], scale_name="time")
     kick_time, kick_vectors = read_wrdata(folder / "kick.txt", names=["v(out)"], scale_name="time")
     steps = (step_time, step_vectors["v(out)"])
     kick = (kick_time, kick_vectors["v(out)"])
@@ -452,17 +392,13 @@ def fit(folder):
     creep, tcreep = fit_creep(*steps, operating["vos"])
     cout = fit_capacitance(kick)
     output = fit_source(kick, operating["rdivider"], cout)
-    _, sweep = read_wrdata(folder / "sink.txt", names=[OUT1, "i(Vhold)"], scale_name="v-sweep")
-    gate = fit_gate(sweep[OUT1], sweep["i(Vhold)"], operating["rdivider"])
-    drive_up, drive_down = fit_drive(step_time, step_vectors[OUT1])
-    coupling = fit_coupling(slew_up, slew_down, drive_up, drive_down)
+    sink = fit_sink(kick, operating["rdivider"], cout)
 
     noise, total = fit_noise(folder / "noise.raw")
 
-    parameters = Parameters(slew_up=slew_up, slew_down=slew_down, creep=creep, tcreep=tcreep,
-                            drive_up=drive_up, drive_down=drive_down, coupling=coupling, cout=cout,
+    parameters = Parameters(slew_up=slew_up, slew_down=slew_down, creep=creep, tcreep=tcreep, sink=sink, cout=cout,
                             vos=operating["vos"], quiescent=operating["quiescent"],
-                            **linear, **output, **gate, **noise)
+                            **linear, **output, **noise)
     notes = {"crossover_hz": crossover, "loop_fit_rms": error,
              "rdivider": operating["rdivider"], "input_noise_total": total}
     return parameters, notes
@@ -471,7 +407,7 @@ def fit(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Fit the Verilog-A model's parameters at one corner from the transistor "
-                    "runs in FOLDER (loop.txt, operating.par, steps.txt, kick.txt, sink.txt, noise.raw).")
+                    "runs in FOLDER (loop.txt, operating.par, steps.txt, kick.txt, noise.raw).")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--card", default="model.param", help="model card written into FOLDER")
     options = parser.parse_args(argv)

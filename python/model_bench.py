@@ -20,7 +20,7 @@ DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "cesdriveamp.osdi"
 # Longest first, so that two workers end together.
 CIRCUIT = ["circuit_steps.sp", "circuit_fullscale.sp", "circuit_kick.sp", "circuit_loop.sp",
-           "circuit_noise.sp", "circuit_sink.sp", "circuit_closed.sp"]
+           "circuit_noise.sp", "circuit_closed.sp"]
 MODEL = ["model_closed.sp", "model_loop.sp", "model_settle.sp", "model_steps.sp", "model_kick.sp",
          "model_fullscale.sp", "model_noise.sp"]
 WORKERS = 2

@@ -8,8 +8,7 @@ import model_record
 from model_bench import (BenchError, environment, input_noise, run_all, run_deck, run_jobs)
 
 # The fit's own inputs, longest first
-CIRCUIT = ["circuit_steps.sp", "circuit_kick.sp", "circuit_loop.sp", "circuit_noise.sp",
-           "circuit_sink.sp"]
+CIRCUIT = ["circuit_steps.sp", "circuit_kick.sp", "circuit_loop.sp", "circuit_noise.sp"]
 
 
 def main(argv=None):

@@ -7,8 +7,8 @@ import pytest
 import fit_model
 import make_cases
 from conftest import ROOT
-from fit_model import (BETA, OUT1, SAMPLING, fit, fit_capacitance, fit_coupling, fit_creep,
-                       fit_drive, fit_gate, fit_loop, fit_noise, fit_slew, fit_source, main)
+from fit_model import (BETA, SAMPLING, fit, fit_capacitance, fit_creep, fit_loop, fit_noise,
+                       fit_slew, fit_source, main)
 
 FREQUENCY = np.logspace(0, np.log10(3e9), 191)
 
@@ -30,13 +30,6 @@ SOURCE = 2.4e-3  # A at out = 0
 RSOURCE = 2e3  # ohm
 RDIVIDER = 5.3e3  # ohm
 COUT = 5e-12  # F
-
-# KNOWN OUTPUT NMOS
-GATE_GAIN = 0.04  # A/V^2
-THRESHOLD = 0.72  # V
-PMOS = 1.05e-3  # A, the load's current
-DRIVE_UP = 30e6  # V/s, out1 on the falling steps
-DRIVE_DOWN = 25e6  # V/s, out1 on the rising steps
 
 
 def loop(gain=GAIN, pole=POLE, pair=PAIR, damping=DAMPING, tzero=0.0):
@@ -174,61 +167,6 @@ def test_kick_without_charge_sharing_fails():
         fit_capacitance((time, np.full_like(out, 2.5)))
 
 
-def gate_sweep(gain=GATE_GAIN, threshold=THRESHOLD, rdivider=RDIVIDER):
-    """The gate sweep with out held at 1.65 V: out1 against the current into the holding source."""
-    gate = np.linspace(2.7, 0.3, 481)
-    nmos = gain * np.maximum(gate - threshold, 0) ** 2
-    return gate, -(nmos - PMOS + fit_model.HOLD / rdivider)
-
-
-def gate_record(time, up=DRIVE_UP, down=DRIVE_DOWN):
-    """out1 in the step record: a ramp at each edge, up on the falling steps, down on the rising."""
-    gate = np.full_like(time, 0.9)
-    edges, inputs = fit_model.STEP_EDGES, fit_model.STEP_INPUTS
-    for start, before, after in zip(edges[:-1], inputs[:-1], inputs[1:]):
-        inside = (time > start) & (time < start + 10e-9)
-        rate = up if after < before else -down
-        gate[inside] += rate * (time[inside] - start)
-    return gate
-
-
-def test_square_law_of_the_output_nmos():
-    values = fit_gate(*gate_sweep(), RDIVIDER)
-    assert values["gate_gain"] == pytest.approx(GATE_GAIN, rel=1e-3)
-    assert values["threshold"] == pytest.approx(THRESHOLD, abs=1e-3)
-    standing = PMOS - fit_model.STANDING_LEVEL / RDIVIDER
-    assert values["standing"] == pytest.approx(standing, rel=1e-6)
-
-
-def test_stronger_nmos_is_seen():
-    values = fit_gate(*gate_sweep(gain=2 * GATE_GAIN), RDIVIDER)
-    assert values["gate_gain"] == pytest.approx(2 * GATE_GAIN, rel=1e-3)
-
-
-def test_gate_sweep_without_the_nmos_fails():
-    gate, held = gate_sweep(gain=1e-9)
-    with pytest.raises(ValueError, match="points of the gate sweep"):
-        fit_gate(gate, held, RDIVIDER)
-
-
-def test_gate_drive_from_the_steps():
-    time = np.arange(0.0, fit_model.STEP_EDGES[-1], 0.5e-9)
-    up, down = fit_drive(time, gate_record(time))
-    assert up == pytest.approx(DRIVE_UP, rel=0.02)
-    assert down == pytest.approx(DRIVE_DOWN, rel=0.02)
-
-
-def test_gate_that_does_not_move_fails():
-    time = np.arange(0.0, fit_model.STEP_EDGES[-1], 0.5e-9)
-    with pytest.raises(ValueError, match="out1 does not move"):
-        fit_drive(time, np.full_like(time, 0.9))
-
-
-def test_coupling_is_the_ratio_of_the_slopes():
-    assert fit_coupling(40e6, 80e6, 20e6, 10e6) == pytest.approx(0.25)
-    assert fit_coupling(SLEW_UP, SLEW_DOWN, 2 * SLEW_DOWN, 2 * SLEW_UP) == pytest.approx(2.0)
-
-
 # NOISE
 
 def test_noise_without_the_divider(tmp_path):
@@ -250,11 +188,7 @@ def write_inputs(folder):
         "in_low = 0.125\nin_high = 0.575\nout_low = 0.4982\nout_high = 2.2962\n")
 
     time, out = step_record()
-    make_cases.write_vectors(folder / "steps.txt", "time", time,
-                             {"v(out)": out, OUT1: gate_record(time)})
-    gate, held = gate_sweep(rdivider=1.65 / 3.1e-4)
-    make_cases.write_vectors(folder / "sink.txt", "v-sweep", np.linspace(0.4105, 0.4145, len(gate)),
-                             {OUT1: gate, "i(Vhold)": held})
+    make_cases.write_vectors(folder / "steps.txt", "time", time, {"v(out)": out})
 
     time, out = kick_record()
     low_connect, low_stop = fit_model.KICK_LOW
@@ -315,19 +249,13 @@ def test_whole_fit_reads_known_values(tmp_path):
     assert parameters.white == pytest.approx(make_cases.AMPLIFIER_WHITE ** 2, rel=0.01)
     assert parameters.cout == pytest.approx(COUT, rel=0.02)
     assert parameters.source == pytest.approx(SOURCE, rel=0.05)
-    assert parameters.gate_gain == pytest.approx(GATE_GAIN, rel=1e-3)
-    assert parameters.threshold == pytest.approx(THRESHOLD, abs=1e-3)
-    assert parameters.drive_up == pytest.approx(DRIVE_UP, rel=0.02)
-    assert parameters.coupling == pytest.approx(
-        0.5 * (DRIVE_UP / SLEW_DOWN + DRIVE_DOWN / SLEW_UP), rel=0.05)
     card = parameters.model_card()
     assert card.startswith(".model amplifier cesdriveamp gain=")
 
 
 # BAD INPUT
 
-@pytest.mark.parametrize("name", ["loop.txt", "operating.par", "steps.txt", "kick.txt", "sink.txt",
-                                  "noise.raw"])
+@pytest.mark.parametrize("name", ["loop.txt", "operating.par", "steps.txt", "kick.txt", "noise.raw"])
 def test_missing_input_fails(tmp_path, capsys, name):
     write_inputs(tmp_path)
     (tmp_path / name).unlink()
@@ -356,8 +284,7 @@ def test_garbled_input_fails(tmp_path, capsys, name, text, message):
 
 SUPPLY_DECK = """* class-A supply of the model into the divider's 5.33 kohm
 .model amplifier cesdriveamp gain=5e4 fpole=800 fpair=90e6 damping=0.7 slew_up=45e6
-+ slew_down=90e6 source=2.4e-3 rsource=2e3 gate_gain=0.04 threshold=0.72 standing=1e-3
-+ drive_up=30e6 drive_down=25e6 coupling=0.4 cout=5e-12 quiescent=1.7e-3
++ slew_down=90e6 source=2.4e-3 rsource=2e3 sink=6e-3 cout=5e-12 quiescent=1.7e-3
 Vdd vdd 0 3.3
 Vin inp 0 0.4125
 N1 inp fb out vdd 0 amplifier

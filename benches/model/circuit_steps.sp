@@ -15,14 +15,14 @@ Cl out 0 10p
 .option klu
 .control
 set num_threads=1
-save v(out) v(xdut.xcore.out1)
+save v(out)
 tran 0.2n 1.7u 0 1n
 meas tran outstart avg v(out) from=0.05u to=0.1u
 if abs(outstart - 0.8) < 0.05
-  linearize v(out) v(xdut.xcore.out1)
+  linearize v(out)
   set wr_singlescale
   set wr_vecnames
-  wrdata steps.txt v(out) v(xdut.xcore.out1)
+  wrdata steps.txt v(out)
 else
   echo "start level off: out $&outstart V"
 end
