@@ -212,7 +212,10 @@ def least_margin(post_log):
 
 def simulate(run, rows):
     folder = ROOT / run.folder
-    result = simruns.signoff_sim(ROOT, CONFIG, run.deck, run.corner, run.folder, run.at)
+    # The block testbenches probe devices inside their block, which extraction renumbers, so
+    # they run on the schematics.
+    result = simruns.signoff_sim(ROOT, CONFIG, run.deck, run.corner, run.folder, run.at,
+                                 schematic=run.bench in BLOCKS)
 
     if run.bench in BLOCKS:
         logs = list(folder.glob(f"spec/{run.deck}/*/run.log"))

@@ -18,12 +18,12 @@ from spicedata import read_parameters, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "cesdriveamp.osdi"
-# Longest first, so that two workers end together.
-CIRCUIT = ["circuit_steps.sp", "circuit_fullscale.sp", "circuit_kick.sp", "circuit_loop.sp",
-           "circuit_noise.sp", "circuit_closed.sp"]
+# Longest first, so that the workers end together.
+CIRCUIT = ["circuit_loop.sp", "circuit_noise.sp", "circuit_fullscale.sp", "circuit_kick.sp",
+           "circuit_steps.sp", "circuit_closed.sp"]
 MODEL = ["model_closed.sp", "model_loop.sp", "model_settle.sp", "model_steps.sp", "model_kick.sp",
          "model_fullscale.sp", "model_noise.sp"]
-WORKERS = 2
+WORKERS = 3
 TIMEOUT = 300  # s for one ngspice run
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|operating point off|start level off|no such command|"

@@ -1,5 +1,7 @@
 import numpy as np
 
+from fit_model import BETA
+
 # 1 MS/s with a 300 ns acquisition window leaves 700 ns for the 12 bit cycles.
 RATE = 1e6  # conversions per second
 ACQUISITION = 300e-9  # s
@@ -28,7 +30,7 @@ def noise_sequence(density, seed):
     return np.random.default_rng(seed).normal(0.0, sigma, points), sigma
 
 
-def write_record_setup(folder, noise, first, conversions):
+def write_record_setup(folder, noise, first, conversions, rdivider):
     """Record parameters and noise source of one part, conversions from first on.
 
     A part starts LEAD conversions early and picks up the sine's phase and the noise
@@ -58,6 +60,7 @@ def write_record_setup(folder, noise, first, conversions):
                    f"{name}_level={np.cos(np.pi * (high - low) * RATE):.12g}"]
     (folder / "record.param").write_text(
         f".param fin={fin:.12g} phase={phase:.12g} stop={stop:g} reset={RESET:g}\n"
+        f".param rfeedback={rdivider * (1 - BETA):.6g} rground={rdivider * BETA:.6g}\n"
         f".param {' '.join(values)}\n"
         ".model noise filesource (file=\"noise_source.txt\" amploffset=[0] amplscale=[1] "
         "timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
@@ -108,7 +111,7 @@ def sinad(values):
     return float(10 * np.log10(signal / rest)), float(10 * np.log10(spur / signal))
 
 
-def record(folder, density, seed, run_deck, run_jobs, parts=PARTS):
+def record(folder, density, seed, rdivider, run_deck, run_jobs, parts=PARTS):
     """Run the long record in parts under folder with the model card in it, return figures and comments.
 
     run_deck(name, folder) runs one deck and run_jobs runs named jobs side by side.
@@ -118,7 +121,7 @@ def record(folder, density, seed, run_deck, run_jobs, parts=PARTS):
     folders = [folder / f"part{index + 1}" for index in range(parts)]
     card = (folder / "model.param").read_text()
     for index, part in enumerate(folders):
-        write_record_setup(part, noise, index * size, size)
+        write_record_setup(part, noise, index * size, size, rdivider)
         (part / "model.param").write_text(card)
     times = run_jobs({f"{DECK} part {index + 1}": (lambda part=part: run_deck(DECK, part))
                       for index, part in enumerate(folders)})

@@ -8,7 +8,7 @@ import model_record
 from model_bench import (BenchError, environment, input_noise, run_all, run_deck, run_jobs)
 
 # The fit's own inputs, longest first
-CIRCUIT = ["circuit_steps.sp", "circuit_kick.sp", "circuit_loop.sp", "circuit_noise.sp"]
+CIRCUIT = ["circuit_loop.sp", "circuit_noise.sp", "circuit_kick.sp", "circuit_steps.sp"]
 
 
 def main(argv=None):
@@ -34,7 +34,7 @@ def main(argv=None):
 
     # LONG RECORD
     figures, comments, record_times = model_record.record(
-        record_folder, density, seed,
+        record_folder, density, seed, notes["rdivider"],
         lambda name, part: run_deck(name, part, header, netlist), run_jobs)
     times.update(record_times)
 

@@ -107,10 +107,12 @@ def options(description, argv):
     return parsed
 
 
-def signoff_sim(root, config, deck, corner, out, at=""):
+def signoff_sim(root, config, deck, corner, out, at="", schematic=False):
     """One `signoff sim` on one thread, its command and output kept in sim.log."""
     command = ["signoff", "sim", config, deck, "--corner", corner, "-j", "1",
                "--out", out.as_posix()] + (["--at", at] if at else [])
+    if schematic:
+        command.append("--schematic")
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     (root / out).mkdir(parents=True, exist_ok=True)
     (root / out / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)

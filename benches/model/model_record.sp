@@ -4,14 +4,19 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ven en 0 {vdd}
 
 * SINE from 0.3 to 2.5 V at out, with the amplifier's input noise as a seeded source
 Vin src 0 sin(0.35 0.275 {fin} 0 0 {phase})
 Rs src noisy 50
 Anoise %vd([inp noisy]) noise
 N1 inp fb out vdd vss amplifier
-Xdivider out fb 0 en vss divider
+
+* DIVIDER as its two resistances, from the DC current of the fit's loop runs
+* The extracted divider's 120 switch fingers made each half of the record 20 times slower.
+* Its ratio error is a gain error, which SINAD does not see, and its noise is already in the
+* input source.
+Rfeedback out fb {rfeedback}
+Rground fb 0 {rground}
 
 * SAMPLING SWITCH: kit transmission gate, closed for the acquisition window of each conversion
 * The gate and reset drives are smooth windows cut from a cosine, because PULSE sources stopped
