@@ -115,36 +115,51 @@ testbench's own voltage windows.
 
 ## Layout
 
-layout/core.py draws the core from the kit's PCells into build/gds/core.gds (built by make,
-never committed). It reads every device's width, length and finger count from
-spice/stage1.spice and spice/stage2.spice. The core is 170.4 by 144.0 um (24,538 um2). The
-input pair sits in a common centroid with dummies, in its own N-well with a tie ring on tail.
-The sinks, the mirror with its rppd degeneration and both cascode pairs are interleaved the same
-way. `signoff run signoff/core.toml` judges the core alone at tt, ss_hot and ff_cold: zero DRC
-errors in the kit's deck, an LVS match, the phase margin with the extracted core (72.3 deg
-worst), and a planted fault that pulls the substrate ties away from the power-down clamp.
+Each block is drawn from the kit's PCells by its own short script (layout/core.py,
+layout/bias.py, layout/divider.py, layout/pdctl.py) into build/gds/ (built by make, never
+committed). The scripts share a few placement helpers in layout/placement.py and read every
+device's width, length and finger count from the block's netlist, so a size changed in spice/
+is a size changed in the layout.
+
+| Block | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| core | 170.4 x 144.0 | 24,538 | input pair in a common centroid with dummies in its own N-well on tail; sinks, mirror with its rppd degeneration and both cascode pairs interleaved |
+| bias | 151.8 x 123.1 | 18,687 | 1:4 multiplier pair in a common centroid with dummies; mirror units interleaved; filter resistors and capacitor beside vbnc's route, with nothing on vbnc that returns to vss |
+| divider | 118.0 x 62.3 | 7,350 | eight half units in the order Rf Rf Rf Rg Rg Rf Rf Rf with a dummy at each end, so that the centroids of Rf and Rg coincide; the 120-finger switch beside Rg's foot |
+| pdctl | 43.0 x 18.8 | 806 | none |
+
+Each block has a configuration of its own, judged at tt, ss_hot and ff_cold: zero DRC errors in
+the kit's deck, an LVS match, capacitance extraction and one row on the block alone.
+
+| Configuration | Row on the block alone |
+|---|---|
+| signoff/core.toml | phase margin with the extracted core, and a planted fault that pulls the substrate ties away from the power-down clamp |
+| signoff/bias.toml | reference current copied into a sink unit outside the block, after start-up from a supply ramp |
+| signoff/divider.toml | ratio error at out 0.3, 1.65 and 2.5 V |
+| signoff/pdctl.toml | en and enb edges into the divider switch and the enable loads |
+
 layout/rules.py measures LU.b (stricter than the kit's deck) and the wide-metal spacing rules
-on the GDS.
+on every block's GDS.
 
 ![layouts of the four blocks](doc/layout.png)
 
 ## Use
 
 ```
-make            # gm/ID tables, the core's GDS, then every bench of the whole circuit at tt
-make test       # gm/ID tables, block testbenches, own layout rules, Python tests, both sign-offs
+make            # gm/ID tables, the four blocks' GDS, then every bench of the whole circuit at tt
+make test       # gm/ID tables, block testbenches, own layout rules, Python tests, every sign-off
 make crossings  # the crossing corners, written to doc/crossings.rst (not part of the test)
 make compare    # cascode against Miller compensation, written to doc/compare.rst
 make datasheet  # doc/datasheet.rst and its plots, from the last signoff run
-make model-record  # the model's long record and its SINAD at every corner
+make model-record  # the record bench alone at every corner, into build/model_record/
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on signoff/pending. It also needs ngspice 45 with OSDI, the IHP SG13G2 kit under PDK_ROOT, and
-Python 3 with numpy, pytest, matplotlib and gdstk, which .ci/run installs. The layout script
-needs a Python with the klayout module (PYTHON_EXE, or python3 with the klayout package), and
-the model needs OpenVAF.
+Python 3. make installs numpy, pytest, matplotlib and gdstk into the Python that runs each
+script the first time a target needs them. The layout scripts need a Python with the klayout
+module (PYTHON_EXE, or python3 with the klayout package), and the model needs OpenVAF.
 
 ## Files
 
@@ -155,8 +170,8 @@ the model needs OpenVAF.
 | benches/ | ngspice decks of the sign-off rows, and benches/blocks/ with one testbench a block |
 | python/ | gm/ID sweeps, the phase-margin finder, settling and noise readouts, and the benches' post scripts |
 | tests/ | Python tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| layout/ | the core's layout script, the own rule measure and the layout plot |
-| signoff/ | the sign-off configurations (whole circuit and core), the locked limits and the pending list |
+| layout/ | one layout script a block, their shared placement helpers, the own rule measure and the layout plot |
+| signoff/ | the sign-off configurations (whole circuit and one a drawn block), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the design failure notes, the crossings and comparison tables, and the plots |
 
 The divider has a vss port beyond the plan's list, because its rppd bodies and the switch's body
