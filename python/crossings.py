@@ -223,7 +223,7 @@ def simulate(run, rows):
         read_block(run, result.stdout, result.stderr, log, result.returncode)
         return
 
-    simruns.check_logs(run, ROOT, run.folder)
+    simruns.check_logs(run, ROOT, run.folder, simruns.RAN_AWAY)
     values = folder / "spec" / "values.csv"
     read_whole(run, rows, result.stdout, result.stderr,
                values.read_text() if values.exists() else "", result.returncode)

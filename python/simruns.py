@@ -13,6 +13,11 @@ ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 SOURCE_LINE = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
 ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|"
                      r"source stepping failed|no convergence", re.I)
+# The whole-circuit decks give their figures only once out sits at four times inp, so an
+# operating point that ngspice reached through its transient fallback is checked there. The
+# block testbenches have no such guard and keep ABORTED.
+RAN_AWAY = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|no convergence",
+                      re.I)
 
 
 def number_or_none(text):
@@ -64,10 +69,10 @@ def read_stdout(run, deck, stdout, stderr, judge):
     return verdicts, netlists
 
 
-def check_logs(run, root, folder):
+def check_logs(run, root, folder, pattern=ABORTED):
     # ngspice can stop a transient and still leave numbers behind, so every log is searched
     for log in sorted((root / folder).glob("spec/*/*/run.log")):
-        aborted = ABORTED.search(log.read_text(errors="replace"))
+        aborted = pattern.search(log.read_text(errors="replace"))
         if aborted:
             run.fail(f"did not converge: {aborted.group(0)} in {log.relative_to(root)}")
 

@@ -77,6 +77,29 @@ def test_aborted_log_fails_the_run(tmp_path):
                            "run/spec/loop/tt_vout_2.5/run.log")
 
 
+@pytest.mark.parametrize("pattern, problem", [
+    (simruns.ABORTED, "did not converge: source stepping failed in run/spec/loop/tt/run.log"),
+    (simruns.RAN_AWAY, ""),
+])
+def test_transient_operating_point_passes_only_where_the_deck_guards_it(tmp_path, pattern, problem):
+    folder = tmp_path / "run" / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                    "Note: Transient op finished successfully\nout_dc = 1.65\n")
+    run = Run()
+    simruns.check_logs(run, tmp_path, "run", pattern)
+    assert run.problem == problem
+
+
+def test_a_stalled_run_fails_under_either_pattern(tmp_path):
+    folder = tmp_path / "run" / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.1e-05\n")
+    run = Run()
+    simruns.check_logs(run, tmp_path, "run", simruns.RAN_AWAY)
+    assert run.problem.startswith("did not converge")
+
+
 # CONFIGURATION
 
 def test_included_tables_come_first(tmp_path):
