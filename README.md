@@ -41,35 +41,36 @@ against sgnd.
 
 Every figure below is the worst over the corners tt, ss_hot, ss_cold and ff_cold (and over
 vout 0.3, 1.65 and 2.5 V or the ramps of 10 ns, 1 us and 100 us where the row has them). It comes
-from `signoff run signoff/cesdriveamp.toml` with the core (stage1 and stage2 with the
-compensation capacitors) extracted from its layout, capacitance only. The bias, pdctl and divider
-blocks are not drawn and run from their netlists with estimated wire loads. signoff's table
-still calls every figure "schematic" while any block of a bench is undrawn. Both
-configurations, signoff/cesdriveamp.toml and signoff/core.toml, end SIGNOFF PASS, with the
-missed noise stretch row listed, since stretch rows gate nothing.
+from `signoff run signoff/cesdriveamp.toml` in `.ci/run` on a clean clone (2026-12-25), with all
+four blocks (core, bias, divider and pdctl) extracted from their layouts, capacitance only. The
+run ends SIGNOFF OPEN: every locked row is met, the missed noise stretch row gates nothing,
+and the own model_kick row stands in signoff/pending with its figure and three recorded
+attempts. signoff/core.toml, bias.toml, divider.toml and pdctl.toml end SIGNOFF PASS.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | input-referred noise at 100 kHz | at most 15 nV/rtHz | 11.4 nV/rtHz | ss_hot, vout 2.5 V |
-| phase margin, gain of 4, 10 pF | at least 60 deg | 72.3 deg | ff_cold, vout 2.5 V |
-| start-up and wake-up | at most 10 us | 2.7 us | ss_cold, 10 ns ramp |
+| phase margin, gain of 4, 10 pF | at least 60 deg | 72.2 deg | ff_cold, vout 2.5 V |
+| start-up and wake-up | at most 10 us | 3.0 us | ss_hot, 10 ns ramp |
 | closed-loop bandwidth | at least 8 MHz | 11.7 MHz | ss_hot |
-| settling of 1 V steps to 0.5 mV | at most 300 ns | 116 ns | ss_hot |
-| ground rejection at 1 MHz | at least 30 dB | 44.1 dB | ss_hot |
-| offset sigma, 30 samples | at most 2 mV | 0.61 mV | tt |
+| settling of 1 V steps to 0.5 mV | at most 300 ns | 115 ns | ss_hot |
+| ground rejection at 1 MHz | at least 30 dB | 45.0 dB | ss_hot |
+| offset sigma, 30 samples at each corner | at most 2 mV | 0.58 mV | ss_hot |
 | supply current, out 1.65 V | at most 2 mA | 1.74 mA | tt |
 | gain error, whole circuit | at most 0.25 % (tt), 0.5 % | 0.067 % (tt), 0.081 % | ss_hot |
 | noise, stretch | at most 10 nV/rtHz | 11.4 nV/rtHz, missed | ss_hot, vout 2.5 V |
-| ground rejection, stretch | at least 40 dB | 44.1 dB | ss_hot |
-| model bandwidth against the transistors | at most 10 % | 5.6 % | ff_cold |
-| model settling of the 1 V step, stretch | reported | 113 ns | ss_hot |
-| model SINAD of the long record, stretch | reported | 70.9 dB | ss_hot (make model-record) |
+| ground rejection, stretch | at least 40 dB | 45.0 dB | ss_hot |
+| model bandwidth against the transistors | at most 10 % | 6.3 % | ff_cold |
+| model settling of the 1 V step, stretch | reported | 165 ns | ss_cold |
+| model SINAD of the long record, stretch | reported | 71.0 dB | ss_hot |
 
-The project adds rows of its own: gain margin (13.2 dB worst), a single unity crossing of the
+The project adds rows of its own: gain margin (13.1 dB worst), a single unity crossing of the
 loop gain, headroom of every core device (83 mV worst), power-down currents with out held at
 2.5 V (1.4 nA worst), and, after the precharged sampling capacitor is connected, the recovery
 (140 ns worst), the largest junction forward bias at the folding nodes (0.25 V) and the junction
-current (under 0.1 nA). The faults group catches the three planted circuit faults.
+current (under 0.1 nA). The faults group catches the four planted faults: the divider returned
+to vss, the tail ratio halved (on the bandwidth and on the model's bandwidth), and the start-up
+kick devices drawn too long for the bias to wake within its window.
 
 The kit's extraction gives no N-well to substrate capacitance, so the input pair's well, which
 sits on the pair's common source (tail), has no coupling to vss in these runs. The well is
@@ -81,25 +82,35 @@ kit value). A schematic copy with 0.5 pF from tail to vss changed the ground rej
 
 model/cesdriveamp.va is a Verilog-A model of the amplifier between its pins, compiled with
 OpenVAF by `make model`. The bench named model fits it at every corner from transistor runs on
-the extracted core (python/fit_model.py: the linear part from the loop gain alone, slew and the
-output source limit from the steps and the kick, noise without the divider's terms) and then
-runs the model in the same gain-of-4 loop with the divider and 10 pF. From the same signoff
-run:
+the extracted blocks (python/fit_model.py: the linear part from the loop gain alone, slew and
+the creep after rising steps from the 1 V and high steps, the output source limit from the
+kick, noise without the divider's terms) and then runs the model in the same gain-of-4 loop
+with the divider and 10 pF. The output stage is class A, so the model's supply current stays
+at its standing current while the output sources or sinks. The full-scale step (0.3 to 2.5 V
+and back) is never read by the fit and serves as the reference of its own row. From the same
+signoff run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bandwidth, model (MHz) | 16.6 | 12.1 | 14.0 | 25.3 |
-| bandwidth error against the transistors (%) | 4.2 | 3.5 | 4.1 | 5.6 |
-| kick recovery error against the transistors (%) | 2.3 | 12.6 | 9.9 | 17.5 |
-| 1 V step settled to 0.5 mV, model (ns) | 85 | 113 | 103 | 61 |
-| SINAD of the long record, model (dB) | 72.8 | 70.9 | 71.6 | 74.4 |
+| bandwidth, model (MHz) | 16.7 | 12.1 | 14.1 | 25.6 |
+| bandwidth error against the transistors (%) | 4.6 | 3.9 | 4.4 | 6.3 |
+| full-scale settling error, larger of rise and fall (%) | 7.1 | 17.4 | 5.9 | 17.4 |
+| kick recovery error, larger of the two kicks (%) | 5.1 | 15.3 | 36.7 | 26.3 |
+| supply current error at out 0.3 to 2.5 V (%) | 0.66 | 0.72 | 0.79 | 0.74 |
+| 1 V step settled to 0.5 mV, model (ns) | 109 | 107 | 165 | 75 |
+| SINAD of the long record, model (dB) | 73.0 | 71.0 | 71.7 | 74.6 |
 
-The SINAD comes from `make model-record` (a coherently sampled sine, 1024 conversions at
-1 MS/s, 0.3 to 2.5 V at the output, the kit's transmission gate into 10 pF with a 300 ns
-acquisition window), read from the capacitor just before the switch opens. The amplifier's
-noise is a seeded source sized from the .noise result, so the figure is an estimate from
-.noise, and it leaves out the switch's charge injection and kT/C. The record runs outside CI
-because it took the model bench from 44 to 119 s at ss_hot.
+The kick error misses its 20 % at ss_cold and ff_cold, both on the low kick (the 2.5 V
+capacitor connected at out 0.3 V), and stands in signoff/pending. doc/failures.rst (Model's
+low kick) gives the three attempts and why a fixed knee in the model can't follow it.
+
+The SINAD comes from the bench named record, which fits the model again from its own
+transistor runs, so that a fault aimed at the model bench does not rerun it. It samples a
+coherent sine, 1024 conversions at 1 MS/s, 0.3 to 2.5 V at the output, through the kit's
+transmission gate into 10 pF with a 300 ns acquisition window, and reads the capacitor just
+before the switch opens. The amplifier's noise is a seeded source sized from the .noise result,
+so the figure is an estimate from .noise, and it leaves out the switch's charge injection and
+kT/C. The divider stands in the record as its two resistances.
 
 ## Datasheet and comparison
 
@@ -110,8 +121,8 @@ the output stage (spice/stage2_miller.spice, kept for the comparison only). On t
 core, the cascode compensation rejects a 1 MHz ripple on vss by 12 to 14 dB more and settles
 110 to 162 ns sooner.
 
-signoff/pending lists every figure that is not met: two stretch rows and the bias block
-testbench's own voltage windows.
+signoff/pending lists every figure that is not met: the noise stretch row, the model's kick
+error and the bias block testbench's own voltage windows.
 
 ## Layout
 
@@ -160,6 +171,13 @@ on signoff/pending. It also needs ngspice 45 with OSDI, the IHP SG13G2 kit under
 Python 3. make installs numpy, pytest, matplotlib and gdstk into the Python that runs each
 script the first time a target needs them. The layout scripts need a Python with the klayout
 module (PYTHON_EXE, or python3 with the klayout package), and the model needs OpenVAF.
+
+`.ci/run` took 23.7 minutes on a clean clone with an empty HOME on 8 cores (2026-12-25): the
+whole circuit's spec check 957 s, with the offset row's 120 mismatch runs at four corners, and
+its faults group 364 s. Run alone with `signoff sim`, every bench run takes under two minutes
+(the longest at 70 to 85 s: the model and record benches, kick and start-up at ss_cold). In the
+CI run itself, with eight simulations at once beside the model benches' own workers, the
+model and record benches took 188 to 260 s each.
 
 ## Files
 
