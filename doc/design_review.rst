@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any design work, the first cut was reviewed before the core was
-drawn, and the plan for the drawn core was reviewed before drawing. The findings below are kept
-with the run of this project that covers each one. Unless a row names another run, figures
-come from ``signoff run signoff/cesdriveamp.toml`` at the four corners, with the core extracted
-from its layout (capacitance only) and the bias, pdctl and divider blocks simulated from their
-netlists with estimated wire loads. Figures marked "schematic" come from runs made before the
-core was drawn.
+drawn, and the plan for the drawn core was reviewed before drawing. The plan for drawing the
+other blocks and the work items that followed were reviewed last. The findings below are kept
+with the run of this project that covers each one. Unless a row names another run, figures in
+the rows up to M8 come from ``signoff run signoff/cesdriveamp.toml`` at the four corners, with
+the core extracted from its layout (capacitance only) and the bias, pdctl and divider blocks
+simulated from their netlists with estimated wire loads. Figures marked "schematic" come from
+runs made before the core was drawn. Figures in the rows from B1 on come from the same command
+in ``.ci/run`` on a clean clone, with all four blocks extracted.
 
 Findings on the plan
 --------------------
@@ -287,7 +289,8 @@ the core extracted, before the full sign-off run that the datasheet names.
        the low kick at tt is 63.5 % off (model 60 ns, transistors 36 ns), because the model
        undershoots by about 100 mV where the transistors undershoot by 6 mV. Adding the 1.8 to
        2.5 V step to the source fit pushed the ff_cold error from 16.5 to 36.6 %, so the step
-       is only printed as a slope comparison (34.9 against 34.2 V/us at ss_hot).
+       is only printed as a slope comparison (34.9 against 34.2 V/us at ss_hot). The figure
+       has since become the larger error of the two kicks (row W3 and the model repairs).
      - model bench: kick error 2.3 % (tt), 12.6 % (ss_hot), 9.9 % (ss_cold), 17.5 % (ff_cold).
    * - M4
      - signoff's values.csv calls every figure "schematic" while any block of the bench is
@@ -307,7 +310,8 @@ the core extracted, before the full sign-off run that the datasheet names.
        1 MS/s, a 300 ns acquisition window, the kit transmission gate into 10 pF, and a seeded
        noise source sized from the .noise density with a 10 ns step.
      - model bench at ss_hot on the extracted core: 43.7 s (47 s of ``signoff sim``), 119 s
-       with the record, of which the record took 78 s.
+       with the record, of which the record took 78 s. The record has since moved into a
+       bench of its own, named record, which the sign-off runs at every corner.
    * - M6
      - Two fault entries sharing one patch and no name are refused.
      - low
@@ -328,3 +332,79 @@ the core extracted, before the full sign-off run that the datasheet names.
        transient noise source is sized from the total.
      - tests/test_fit_model.py (noise with the divider removed). Model .noise against the
        transistors at 100 kHz: 9.58 against 9.53 nV/rtHz (tt), 11.43 against 11.37 (ss_hot).
+
+
+Findings on the drawn-blocks plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - With the divider extracted, the noise post script's check that the divider's rppd
+       units and switch make thermal noise named schematic devices, which extraction
+       renumbers, and shorted dummies make no noise.
+     - high
+     - python/post_noise.py takes a block and a device kind (``xdut.xdivider:rppd``,
+       ``xdut.xdivider:sg13_hv_nmos``), sets aside devices that are zero at every frequency,
+       and requires each group's sum above zero and no device below zero.
+     - noise bench at every corner with the divider extracted: 11.38 nV/rtHz worst (ss_hot,
+       out 2.5 V). tests/test_noise.py and tests/test_post.py on one divider deck simulated
+       under schematic and under extracted names (tests/cases/ngspice/noise_divider.cir).
+       The extracted switch's fingers sum to 1.007 times 4kT Ron at tt.
+   * - B2
+     - A circuit fault planted as a netlist patch in a drawn block no longer reaches the
+       simulation, and the start-up fault rewired spice/bias.spice, which the bias script
+       does not read.
+     - high
+     - The start-up fault lengthens the kick devices to 400 um, a size that layout/bias.py
+       reads, and its entry rebuilds the layout (``build = "make layout"``). The tail-ratio
+       faults already change sizes that layout/core.py reads and rebuild.
+     - faults group of the clean-clone run: 4 of 4 caught, the start-up fault with the
+       start-up row at its 16.5 us window in every run. ``signoff run signoff/bias.toml`` on a
+       patched copy after ``make layout``: 42 devices and 9 ports match, SIGNOFF PASS.
+
+Findings on the work items
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - W3
+     - A model fitted to the full-scale step and then judged on it could not fail
+       model.fullscale_error_pct.
+     - high
+     - The slew limits come from the tanh at each 1 V and high step's input error, and the
+       creep after rising steps from those steps' tails. The full-scale step is run by the
+       model bench only as the reference.
+     - tests/test_fit_model.py: a changed or deleted full-scale record leaves every
+       parameter unchanged. model_fullscale at every corner: 7.1 % (tt), 17.4 % (ss_hot),
+       5.9 % (ss_cold), 17.4 % (ff_cold), against 20 %.
+   * - M9
+     - Three repairs of the model: its supply tilted by the divider's current, its full-scale
+       rise settled in half the transistors' time, and model_kick compared only the slower
+       kick (the low kick 63.5 % off at tt).
+     - high
+     - The supply stays at the class-A standing current, fitted as the whole supply at out
+       1.65 V. A slow share of the rising input error gives the transistors' 1 mV overshoot
+       and creep. model_kick takes the larger error of the two kicks, and stage 1 stops
+       charging while out stands 0.3 V above its target.
+     - model bench of the clean-clone run: supply error 0.66 to 0.79 % at out 0.3 to 2.5 V
+       (the old model 1.756 to 2.169 mA against a flat 1.73 mA), full-scale as in W3, kick
+       error 5.1 % (tt), 15.3 % (ss_hot), 36.7 % (ss_cold), 26.3 % (ff_cold). The kick row
+       misses at the cold corners after three recorded attempts and stands in
+       signoff/pending (doc/failures.rst, Model's low kick). tests/test_fit_model.py: the
+       compiled model's supply is flat from out 0.3 to 2.5 V.
+
