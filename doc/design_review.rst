@@ -401,10 +401,11 @@ Findings on the work items
        1.65 V. A slow share of the rising input error gives the transistors' 1 mV overshoot
        and creep. model_kick takes the larger error of the two kicks, and stage 1 stops
        charging while out stands 0.3 V above its target.
-     - model bench of the clean-clone run: supply error 0.66 to 0.79 % at out 0.3 to 2.5 V
-       (the old model 1.756 to 2.169 mA against a flat 1.73 mA), full-scale as in W3, kick
+     - model bench of the clean-clone run: supply error 0.66 to 0.79 % at out 0.3 to 2.5 V,
+       full-scale as in W3, kick
        error 5.1 % (tt), 15.3 % (ss_hot), 36.7 % (ss_cold), 26.3 % (ff_cold). The kick row
        misses at the cold corners after three recorded attempts and stands in
        signoff/pending (doc/failures.rst, Model's low kick). tests/test_fit_model.py: the
-       compiled model's supply is flat from out 0.3 to 2.5 V.
+       compiled model's supply stays at 1.7 mA from out 0.3 to 2.5 V, where the model before
+       the repair gave 1.756 to 2.169 mA.
 
