@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import (  # noqa: E402
     METAL1, METAL2, METAL3, METAL4, METAL5, PSD, VIA1, NWELL, TGO, TOPVIA1, TOPMETAL1, TOPCUT,
     WELL_MARGIN, WELL_SPACE, M3_W, M3_PITCH, M5_W, DEVICES, Band, Row, block, dummy, extent,
-    finish, m4, mos, pcell, start, tap, trunk, um, unit)
+    finish, m4, mos, pcell, pmos_well, start, tap, trunk, um, unit)
 
 TOP = start("bias", "bias.spice")
 
@@ -121,12 +121,7 @@ def wide(rows, pattern=None):
 x_pmos = pmos.place([wide(mirror), wide(diode_vbp), wide(cascodes), wide(half_cascodes),
                      wide(small_p)], 1.0 + WELL_MARGIN)
 x_pmos += WELL_MARGIN + 1.0
-for y in pmos.taps:
-    tap("ntap1", "vdd", 0.0, x_pmos, y)
-
-for layer in (NWELL, TGO):
-    TOP.rect(layer, -WELL_MARGIN, pmos.y - WELL_MARGIN, x_pmos + WELL_MARGIN,
-             pmos.top + WELL_MARGIN)
+pmos_well(pmos, x_pmos)
 
 # PULL-UP IN A WELL OF ITS OWN ABOVE
 # One well around both bands would turn a corner beside the drop resistor, where the kit's

@@ -5,8 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import (  # noqa: E402
     METAL1, METAL2, PSD, VIA1, METAL3, NWELL, TGO, METAL4, METAL5, TOPVIA1, TOPMETAL1, TOPCUT,
     TAP_H, EDGE, WELL_MARGIN, WELL_SPACE, M3_W, M4_W, M4_PITCH, M5_W, DEVICES, Band, block,
-    columns, extent, finish, m4, matched_rows, mos, pcell, side_tap, split_rows, start, tap, trunk,
-    um)
+    columns, extent, finish, m4, matched_rows, mos, pcell, pmos_well, side_tap, split_rows, start,
+    tap, trunk, um)
 
 TOP = start("core", "stage1.spice", "stage2.spice")
 
@@ -67,11 +67,7 @@ x_pmos = pmos.place([block(load, ["vdd", "out", "vbp", "out"]),
                      block(cascodes_p + mirrors, ["da", ("out1", "sa"), "mg", ("vbpc", "sb"), "db"],
                            SWAP, len(cascodes_p))], 1.0 + WELL_MARGIN)
 x_pmos += WELL_MARGIN + 1.0
-for y in pmos.taps:
-    tap("ntap1", "vdd", 0.0, x_pmos, y)
-for layer in (NWELL, TGO):
-    TOP.rect(layer, -WELL_MARGIN, pmos.y - WELL_MARGIN, x_pmos + WELL_MARGIN,
-             pmos.top + WELL_MARGIN)
+pmos_well(pmos, x_pmos)
 
 # METAL4 TRACKS
 # One track per net that leaves a block. In the PMOS band the nets of the cascodes alone stay

@@ -381,6 +381,15 @@ def split_rows(kind, name, count=2):
 
 
 # TAPS, COLUMNS AND BANDS
+def pmos_well(band, x1):
+    """Ties on vdd at the band's tap rows, and the N-well and thick oxide over the band."""
+    for y in band.taps:
+        tap("ntap1", "vdd", 0.0, x1, y)
+    for layer in (NWELL, TGO):
+        TOP.rect(layer, -WELL_MARGIN, band.y - WELL_MARGIN, x1 + WELL_MARGIN,
+                 band.top + WELL_MARGIN)
+
+
 def tap(kind, net, x0, x1, y):
     cell, _ = pcell(kind, w=um(x1 - x0), l=um(TAP_H))
     TOP.place(cell, x0, y)

@@ -246,6 +246,12 @@ def main(argv=None):
     comments += [f"{name} {seconds:.1f} s" for name, seconds in times.items()]
     comments.append(f"whole bench {time.monotonic() - started:.1f} s")
 
+    print_results(comments, figures)
+    return 0
+
+
+def print_results(comments, figures):
+    """Comments as starred lines, then each figure as name = value for signoff."""
     for figure, value in figures:
         if not np.isfinite(value):
             raise BenchError(f"{figure} came out as {value}")
@@ -253,12 +259,16 @@ def main(argv=None):
         print(f"* {line}")
     for figure, value in figures:
         print(f"{figure} = {value:.6g}")
-    return 0
 
 
-if __name__ == "__main__":
+def run_bench(main, name):
+    """Exit with main's status, or with 1 and the reason on stderr when a run fails."""
     try:
         sys.exit(main())
     except (BenchError, OSError, ValueError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_bench(main, "model_bench")

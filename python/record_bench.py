@@ -1,11 +1,11 @@
 import argparse
 import os
-import sys
 import time
 
 import fit_model
 import model_record
-from model_bench import (BenchError, environment, input_noise, run_all, run_deck, run_jobs)
+from model_bench import (environment, input_noise, print_results, run_all, run_bench, run_deck,
+                         run_jobs)
 
 # The fit's own inputs, longest first
 CIRCUIT = ["circuit_loop.sp", "circuit_noise.sp", "circuit_kick.sp", "circuit_steps.sp"]
@@ -41,16 +41,9 @@ def main(argv=None):
     comments = [f"{key} {value:.6g}" for key, value in {**vars(parameters), **notes}.items()] + comments
     comments += [f"{name} {seconds:.1f} s" for name, seconds in times.items()]
     comments.append(f"whole bench {time.monotonic() - started:.1f} s")
-    for line in comments:
-        print(f"* {line}")
-    for figure, value in figures:
-        print(f"{figure} = {value:.6g}")
+    print_results(comments, figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError, ValueError) as error:
-        print(f"record_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "record_bench")
