@@ -288,3 +288,26 @@ record about 20 times slower (72 of 516 us in 100 s). The record now stands the 
 its two resistances from the fit's DC current, because its ratio error is a gain error that
 SINAD does not see and its noise is already in the input source. The bench took 76 s at
 ff_cold and gave 74.6 dB, against 74.6 dB with the divider's netlist before.
+
+Operating point through the transient fallback
+----------------------------------------------
+
+With every block extracted, the first crossings run (``make crossings``) listed nine loop runs
+at cold and bcs crossings as not converged, on "source stepping failed". ngspice meets a
+singular matrix at the inner nodes of single fingers in the first iterations, gmin and source
+stepping give up, and the transient operating point then finds the state. The same happens in
+the sign-off run (5 of 12 loop runs and 8 of 12 noise runs), where every deck that starts from
+an operating point gives its figures only once out sits within 50 mV of four times inp, so a
+bias left dead by the fallback gives no figure. The crossings now read the whole-circuit logs
+for runs that stalled or stopped, and keep the stricter reading for the block testbenches,
+which have no such guard. A shunt of 1 Tohm on every node and nodesets on the bias lines did
+not remove the fallback at sf_cold_low.
+
+Model benches over two minutes under load
+-----------------------------------------
+
+In the clean-clone CI run the model and record benches took 188 to 260 s a corner, against 70
+to 85 s alone, because their transistor runs share the 8 cores with eight other simulations
+and each operating point of the extracted circuit takes 7 to 12 s through the fallback above.
+Three workers a bench instead of two brought the model bench at ss_cold from 120 to 83 s alone.
+CI as a whole took 23.7 minutes. The two benches stay over the two-minute aim under CI's load.
