@@ -301,7 +301,10 @@ an operating point gives its figures only once out sits within 50 mV of four tim
 bias left dead by the fallback gives no figure. The crossings now read the whole-circuit logs
 for runs that stalled or stopped, and keep the stricter reading for the block testbenches,
 which have no such guard. A shunt of 1 Tohm on every node and nodesets on the bias lines did
-not remove the fallback at sf_cold_low.
+not remove the fallback at sf_cold_low. In the crossings run that followed, one loop run
+(fs_cold_high, out 2.5 V) failed its transient operating point too, with a time step too small
+after a singular matrix at the divider's inner nodes, and gave no figure. It stays listed as
+failed in doc/crossings.rst.
 
 Model benches over two minutes under load
 -----------------------------------------
