@@ -309,8 +309,9 @@ failed in doc/crossings.rst.
 Model benches over two minutes under load
 -----------------------------------------
 
-In the clean-clone CI run the model and record benches took 188 to 260 s a corner, against 70
-to 85 s alone, because their transistor runs share the 8 cores with eight other simulations
+In the two clean-clone CI runs the model and record benches took 188 to 312 s a corner,
+against 70 to 85 s alone, because their transistor runs share the 8 cores with eight other simulations
 and each operating point of the extracted circuit takes 7 to 12 s through the fallback above.
 Three workers a bench instead of two took the model bench at ss_cold from 120 to 83 s (``signoff sim ... model --corner ss_cold``, both beside other simulations).
-CI as a whole took 23.7 minutes. The two benches stay over the two-minute aim under CI's load.
+CI as a whole took 23.7 and 25.8 minutes. The two benches stay over the two-minute aim under
+CI's load.

@@ -172,12 +172,12 @@ Python 3. make installs numpy, pytest, matplotlib and gdstk into the Python that
 script the first time a target needs them. The layout scripts need a Python with the klayout
 module (PYTHON_EXE, or python3 with the klayout package), and the model needs OpenVAF.
 
-`.ci/run` took 23.7 minutes on a clean clone with an empty HOME on 8 cores (2026-12-25): the
-whole circuit's spec check 957 s, with the offset row's 120 mismatch runs at four corners, and
-its faults group 364 s. Run alone with `signoff sim`, every bench run takes under two minutes
+`.ci/run` took 23.7 and 25.8 minutes in two runs on a clean clone with an empty HOME on 8
+cores (2026-12-25), which gave the same figures: the whole circuit's spec check 957 and 1069 s,
+with the offset row's 120 mismatch runs at four corners, and its faults group 364 and 367 s. Run alone with `signoff sim`, every bench run takes under two minutes
 (the longest at 70 to 85 s: the model and record benches, kick and start-up at ss_cold). In the
-CI run itself, with eight simulations at once beside the model benches' own workers, the
-model and record benches took 188 to 260 s each.
+CI runs themselves, with eight simulations at once beside the model benches' own workers, the
+model and record benches took 188 to 312 s a corner.
 
 ## Files
 
