@@ -174,6 +174,17 @@ def step_slopes(path):
     return slopes
 
 
+def fit_from_runs(names, folder, header, netlist, model_folder):
+    """Run the transistor decks, fit the model to them and write its card in both folders."""
+    circuit_folder = folder / "circuit"
+    times = run_all(names, circuit_folder, header, netlist)
+    parameters, notes = fit_model.fit(circuit_folder)
+    model_folder.mkdir(parents=True, exist_ok=True)
+    for place in (model_folder, folder):
+        (place / "model.param").write_text(parameters.model_card())
+    return circuit_folder, parameters, notes, times
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Fit the Verilog-A model at one corner from transistor runs and compare it "
@@ -182,15 +193,11 @@ def main(argv=None):
     started = time.monotonic()
 
     folder, header, netlist = environment()
-    circuit_folder = folder / "circuit"
     model_folder = folder / "model"
 
     # TRANSISTOR RUNS AND FIT
-    times = run_all(CIRCUIT, circuit_folder, header, netlist)
-    parameters, notes = fit_model.fit(circuit_folder)
-    model_folder.mkdir(parents=True, exist_ok=True)
-    (model_folder / "model.param").write_text(parameters.model_card())
-    (folder / "model.param").write_text(parameters.model_card())
+    circuit_folder, parameters, notes, times = fit_from_runs(CIRCUIT, folder, header, netlist,
+                                                             model_folder)
 
     # MODEL RUNS
     circuit_noise = input_noise(circuit_folder / "noise.raw")

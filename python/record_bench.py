@@ -2,10 +2,9 @@ import argparse
 import os
 import time
 
-import fit_model
 import model_record
-from model_bench import (environment, input_noise, print_results, run_all, run_bench, run_deck,
-                         run_jobs)
+from model_bench import (environment, fit_from_runs, input_noise, print_results, run_bench,
+                         run_deck, run_jobs)
 
 # The fit's own inputs, longest first
 CIRCUIT = ["circuit_loop.sp", "circuit_noise.sp", "circuit_kick.sp", "circuit_steps.sp"]
@@ -20,16 +19,12 @@ def main(argv=None):
     started = time.monotonic()
 
     folder, header, netlist = environment()
-    circuit_folder = folder / "circuit"
     record_folder = folder / "record"
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     # TRANSISTOR RUNS AND FIT
-    times = run_all(CIRCUIT, circuit_folder, header, netlist)
-    parameters, notes = fit_model.fit(circuit_folder)
-    record_folder.mkdir(parents=True, exist_ok=True)
-    (record_folder / "model.param").write_text(parameters.model_card())
-    (folder / "model.param").write_text(parameters.model_card())
+    circuit_folder, parameters, notes, times = fit_from_runs(CIRCUIT, folder, header, netlist,
+                                                             record_folder)
     density = input_noise(circuit_folder / "noise.raw")
 
     # LONG RECORD

@@ -11,13 +11,12 @@ MOST_JOBS = 3
 # SIGNOFF SIM OUTPUT
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 SOURCE_LINE = re.compile(r"^Not a sign-off\. (.+); runs in \S+$")
-ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|"
-                     r"source stepping failed|no convergence", re.I)
+STALLED = r"timestep too small|simulation\(s\) aborted|doAnalyses|no convergence"
 # The whole-circuit decks give their figures only once out sits at four times inp, so an
 # operating point that ngspice reached through its transient fallback is checked there. The
-# block testbenches have no such guard and keep ABORTED.
-RAN_AWAY = re.compile(r"timestep too small|simulation\(s\) aborted|doAnalyses|no convergence",
-                      re.I)
+# block testbenches have no such guard and also count the fallback.
+RAN_AWAY = re.compile(STALLED, re.I)
+ABORTED = re.compile(STALLED + r"|source stepping failed", re.I)
 
 
 def number_or_none(text):
