@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from loopgain import margins
+from model_record import CONVERSIONS, RATE
 from noise import read_noise
 from settling import window_mean
 import post_settle
@@ -391,7 +392,7 @@ def record_note(rows, record):
         lowest = min(row.entries, key=lambda entry: entry.value)
         text = (f"The {row.about} comes from the bench record of the {run_label(record)}, which "
                 "fits the model again at each corner from its own transistor runs and then "
-                "samples 1024 conversions at 1 MS/s. It is "
+                f"samples {CONVERSIONS} conversions at {RATE / 1e6:g} MS/s. It is "
                 f"{number(lowest.value)} {row.unit} at {condition(lowest.where)}")
         if typical is not None and typical is not lowest:
             text += f" and {number(typical.value)} {row.unit} at tt"
@@ -1026,7 +1027,8 @@ def document(context):
         undrawn = [cell for cell in context["config"]["library"].get("cells", [])
                    if cell not in sizes]
         if undrawn:
-            lines += wrap(f"{join_words(undrawn).capitalize()} not drawn yet.")
+            verb = "is" if len(undrawn) == 1 else "are"
+            lines += wrap(f"{join_words(undrawn).capitalize()} {verb} not drawn yet.")
     lines += image("layout.png", "The drawn blocks, each from its own GDS.")
 
     lines += heading("Not met", "-")
