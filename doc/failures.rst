@@ -186,7 +186,7 @@ Model too fast on the full-scale rise
 -------------------------------------
 
 The first full-scale comparison (out 0.3 to 2.5 V into 10 pF, ``signoff sim ... model --corner
-tt``) gave the model 110 ns to 0.5 mV on the rise against the transistors' 215 ns, 48.7 % off.
+tt``, model against the transistors with the core extracted) gave the model 110 ns to 0.5 mV on the rise against the transistors' 215 ns, 48.7 % off.
 The transistors overshoot by about 1 mV after a rising slew and creep back over 50 to 90 ns,
 and the model had no such term. The model now carries a slow share of the rising input error,
 whose share and time constant (53 to 90 ns) are fitted from the tails of the rising 1 V and
@@ -237,7 +237,7 @@ Start-up fault too close to its limit
 
 The start-up fault had to become a size that the bias layout script reads, so the kick devices
 were lengthened. At 200 um the multiplier still woke at about 9.7 us at tt and about 10 us at
-ss_cold against the 10 us limit (block testbench, 1 us ramp), too close to be caught at every
+ss_cold against the 10 us limit (bias block testbench on its schematic, 1 us ramp), too close to be caught at every
 corner. The fault uses 400 um, which takes about 19 us, and the start-up row reads 16.5 us (its
 whole window) in all 12 runs of the faults group.
 
