@@ -7,13 +7,14 @@ Vss vss 0 0
 
 * POWER-DOWN, released at 3 us
 Vpd pdsrc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
+Vchop chop 0 0
 Rpd pdsrc pd 1k
 
 * INPUT through 50 ohm, out 0.5 V then 2.3 V
 Vin src 0 pwl(0 0.125 20u 0.125 20.01u 0.575)
 Rs src inp 50
 
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option method=gear reltol=1e-5 vntol=1e-7

@@ -3,6 +3,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT: out 2.5 V for the first kick, 0.3 V for the second
 Vin src 0 pwl(0 0.625 4.5u 0.625 4.51u 0.075)
@@ -13,7 +14,7 @@ Rs src inp 50
 * nets too.
 Xpdctl vdd vss pd en enb pdctl
 Xbias vdd vss 0 en enb vbp vbpc vbn vbnc bias
-Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
+Xcore vdd vss inp inn chop out vbp vbpc vbn vbnc enb core
 Xdivider out inn 0 en vss divider
 
 * SAMPLING CAPACITOR, precharged to 0.3 V, then to 2.5 V

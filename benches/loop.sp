@@ -4,13 +4,14 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 Vin src 0 {vout/4}
 Rs src inp 50
 
 * TOP LEVEL, opened between the divider's tap and the core's inverting input
 Xpdctl vdd vss pd en enb pdctl
 Xbias vdd vss 0 en enb vbp vbpc vbn vbnc bias
-Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
+Xcore vdd vss inp inn chop out vbp vbpc vbn vbnc enb core
 Xdivider out fb 0 en vss divider
 Cl out 0 10p
 

@@ -5,9 +5,10 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 Vin src 0 dc {vout/4} ac 1
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option method=gear reltol=1e-4

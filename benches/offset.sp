@@ -4,11 +4,12 @@
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * out 0.5 V then 2.3 V
 Vin src 0 pwl(0 0.125 12u 0.125 12.01u 0.575)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option method=gear reltol=1e-5 vntol=1e-7

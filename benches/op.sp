@@ -3,6 +3,7 @@
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT LEVELS 0.075, 0.4125 and 0.625 V, each held 8 us
 Vin src 0 pwl(0 0.075 8u 0.075 8.01u 0.4125 16u 0.4125 16.01u 0.625)
@@ -13,7 +14,7 @@ Rs src inp 50
 * core's inner nets find the extracted core's nets too.
 Xpdctl vdd vss pd en enb pdctl
 Xbias vdd vss 0 en enb vbp vbpc vbn vbnc bias
-Xcore vdd vss inp inn out vbp vbpc vbn vbnc enb core
+Xcore vdd vss inp inn chop out vbp vbpc vbn vbnc enb core
 Xdivider out inn 0 en vss divider
 Cl out 0 10p
 

@@ -4,11 +4,12 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT STEPS through 50 ohm with 2 ns edges, rising at 1 us and falling at 2 us
 Vin src 0 pwl(0 0.2 1u 0.2 1.002u 0.45 2u 0.45 2.002u 0.2)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 * Tolerances are tight because the default reltol allows 1.8 mV on a 1.8 V node,

@@ -4,12 +4,13 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT STEPS through 50 ohm with 2 ns edges, rising at 1 us and falling at 2 us, near the top
 * of the range where the divider takes most of the stage-2 load current
 Vin src 0 pwl(0 0.45 1u 0.45 1.002u 0.625 2u 0.625 2.002u 0.45)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 * Tolerances are tight because the default reltol allows 1.8 mV on a 1.8 V node,

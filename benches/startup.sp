@@ -11,6 +11,7 @@ Vss vss 0 0
 
 * POWER-DOWN from tpd to tpd + 8.5 us, out held at 2.5 V meanwhile
 Vpd pdsrc 0 pwl(0 0 {tpd} 0 {tpd + 10n} {vdd} {tpd + 8.5u} {vdd} {tpd + 8.51u} 0)
+Vchop chop 0 0
 Rpd pdsrc pd 1k
 * The pin's capacitance. Without it the pd node has only gate charge behind 1 kohm, and
 * with the bias dead at ff_cold the time step collapsed on it.
@@ -22,7 +23,7 @@ Vhold hold 0 2.5
 
 Vin src 0 0.4125
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option method=gear reltol=1e-4

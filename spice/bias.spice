@@ -47,9 +47,9 @@ Xsink_vbpc vbpc vbn vss vss sg13_hv_nmos w=6.65u l=4u
 * half source and cascode units
 Xcopy_vbnc vbnc_top vbpi vdd vdd sg13_hv_pmos w=6.5u l=1u
 Xcascode_vbnc vbnc_raw vbpc vbnc_top vdd sg13_hv_pmos w=5u l=0.5u
-* gm/ID 18 at 5 uA, half the current density of the core's NMOS cascodes. A 2.5 um
+* gm/ID 18 at 5 uA, half the current density of the core's NMOS cascodes at their length. A 2.5 um
 * device at their density spread cn 17 mV wider from -40 to 85 C.
-Xdiode_vbnc vbnc_raw vbnc_raw vbnc_lift vss sg13_hv_nmos w=5u l=0.45u
+Xdiode_vbnc vbnc_raw vbnc_raw vbnc_lift vss sg13_hv_nmos w=11.1u l=1u ng=2
 * 79 kohm puts the cascode sources (cn) 0.35 V above sgnd at tt, 0.12 V over the sinks' Vdsat. Higher,
 * the pair and the NMOS cascode run out of Vds when hot with fast NMOS at 3.0 V. Ten
 * segments of 29.86 um, 310 um with the nine bends.

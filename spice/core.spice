@@ -1,7 +1,7 @@
 .include stage1.spice
 .include stage2.spice
 
-.subckt core vdd vss inp inn out vbp vbpc vbn vbnc enb
-X1 vdd vss inp inn out1 cn vbp vbpc vbn vbnc stage1
+.subckt core vdd vss inp inn chop out vbp vbpc vbn vbnc enb
+X1 vdd vss inp inn chop out1 cn vbp vbpc vbn vbnc stage1
 X2 vdd vss out1 cn out vbp enb stage2
 .ends core

@@ -3,11 +3,12 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT STEPS through 50 ohm with 2 ns edges, rising at 0.1 us and falling at 0.6 us
 Vin src 0 pwl(0 0.075 0.1u 0.075 0.102u 0.625 0.6u 0.625 0.602u 0.075)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-12

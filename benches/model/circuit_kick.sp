@@ -3,11 +3,12 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT: out 2.5 V for the first kick, 0.3 V for the second
 Vin src 0 pwl(0 0.625 0.6u 0.625 0.61u 0.075)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 
 * SAMPLING CAPACITOR, precharged to 0.3 V, then to 2.5 V
 Vpre pre 0 pwl(0 0.3 0.6u 0.3 0.61u 2.5)

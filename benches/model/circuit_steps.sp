@@ -3,12 +3,13 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
+Vchop chop 0 0
 
 * INPUT STEPS through 50 ohm with 2 ns edges at 0.1, 0.5, 0.9 and 1.3 us
 Vin src 0 pwl(0 0.2 0.1u 0.2 0.102u 0.45 0.5u 0.45 0.502u 0.625 0.9u 0.625 0.902u 0.45
 + 1.3u 0.45 1.302u 0.2)
 Rs src inp 50
-Xdut vdd vss 0 inp out pd cesdriveamp
+Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-12
