@@ -4,7 +4,8 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
-Vchop chop 0 0
+.param chop_high=0
+Vchop chop 0 {chop_high*vdd}
 Vin src 0 {vout/4}
 Rs src inp 50
 

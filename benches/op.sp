@@ -3,7 +3,8 @@
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Vpd pd 0 0
-Vchop chop 0 0
+.param chop_high=0
+Vchop chop 0 {chop_high*vdd}
 
 * INPUT LEVELS 0.075, 0.4125 and 0.625 V, each held 8 us
 Vin src 0 pwl(0 0.075 8u 0.075 8.01u 0.4125 16u 0.4125 16.01u 0.625)
@@ -26,6 +27,8 @@ set num_threads=1
 save v(vdd) v(inp) v(inn) v(out) v(vbp) v(vbpc) v(vbn) v(vbnc)
 save v(xcore.out1) v(xcore.cn) v(xcore.x1.cnd) v(xcore.x1.tail) v(xcore.x1.tailc)
 save v(xcore.x1.mg) v(xcore.x1.da) v(xcore.x1.db) v(xcore.x1.sa) v(xcore.x1.sb)
+save v(xcore.x1.ga) v(xcore.x1.gb) v(xcore.x1.na) v(xcore.x1.nb) v(xcore.x1.pa) v(xcore.x1.pb)
+save v(xcore.x1.md) v(xcore.x1.lv)
 tran 5n 24u 0 20n
 
 * NETS for python/post_op.py
@@ -39,6 +42,14 @@ let da = v(xcore.x1.da)
 let db = v(xcore.x1.db)
 let sa = v(xcore.x1.sa)
 let sb = v(xcore.x1.sb)
+let ga = v(xcore.x1.ga)
+let gb = v(xcore.x1.gb)
+let na = v(xcore.x1.na)
+let nb = v(xcore.x1.nb)
+let pa = v(xcore.x1.pa)
+let pb = v(xcore.x1.pb)
+let md = v(xcore.x1.md)
+let lv = v(xcore.x1.lv)
 let vdd = v(vdd)
 let inp = v(inp)
 let inn = v(inn)
@@ -49,6 +60,6 @@ let vbn = v(vbn)
 let vbnc = v(vbnc)
 set wr_singlescale
 set wr_vecnames
-wrdata op.txt vdd inp inn out vbp vbpc vbn vbnc out1 cn cnd tail tailc mg da db sa sb
+wrdata op.txt vdd inp inn out vbp vbpc vbn vbnc out1 cn cnd tail tailc mg da db sa sb ga gb na nb pa pb md lv
 .endc
 .end

@@ -15,6 +15,7 @@ The op bench writes the nets around every core device against time:
   set wr_singlescale
   set wr_vecnames
   wrdata op.txt vdd inp inn out vbp vbpc vbn vbnc out1 cn cnd tail tailc mg da db sa sb
+          ga gb na nb pa pb md lv
 
 Vds and Vgs come from those nets, Vdsat from the gm/ID tables of
 python/gmid.py at the corner's process and temperature (built when
@@ -24,19 +25,23 @@ margins describe a circuit that is not working and no figure is printed.
 """
 
 # CORE DEVICES, as in spice/stage1.spice and spice/stage2.spice
+# The chopper switches work in triode and have no margin to keep.
 CORE = [
     Device("Mt", "pmos", "tailc", "vbp", "vdd", "vdd", 1.0),
     Device("Mtc", "pmos", "tail", "vbpc", "tailc", "vdd", 0.5),
-    Device("Ma", "pmos", "cn", "inp", "tail", "tail", 1.0),
-    Device("Mb", "pmos", "cnd", "inn", "tail", "tail", 1.0),
-    Device("Msa", "nmos", "cn", "vbn", "vss", "vss", 4.0),
-    Device("Msb", "nmos", "cnd", "vbn", "vss", "vss", 4.0),
-    Device("Mca", "nmos", "out1", "vbnc", "cn", "vss", 0.45),
-    Device("Mcb", "nmos", "mg", "vbnc", "cnd", "vss", 0.45),
+    Device("Ma", "pmos", "na", "ga", "tail", "tail", 1.0),
+    Device("Mb", "pmos", "nb", "gb", "tail", "tail", 1.0),
+    Device("Msa", "nmos", "na", "vbn", "vss", "vss", 4.0),
+    Device("Msb", "nmos", "nb", "vbn", "vss", "vss", 4.0),
+    Device("Mca", "nmos", "out1", "vbnc", "cn", "vss", 1.0),
+    Device("Mcb", "nmos", "md", "vbnc", "cnd", "vss", 1.0),
+    Device("Mcl", "nmos", "mg", "lv", "md", "vss", 0.45),
+    Device("Mfs", "pmos", "lv", "vbp", "vdd", "vdd", 1.0),
+    Device("Mf", "pmos", "vss", "out1", "lv", "lv", 1.0),
     Device("Mma", "pmos", "da", "mg", "sa", "vdd", 1.0),
     Device("Mmb", "pmos", "db", "mg", "sb", "vdd", 1.0),
-    Device("Mpa", "pmos", "out1", "vbpc", "da", "vdd", 0.5),
-    Device("Mpb", "pmos", "mg", "vbpc", "db", "vdd", 0.5),
+    Device("Mpa", "pmos", "out1", "vbpc", "pa", "vdd", 0.5),
+    Device("Mpb", "pmos", "mg", "vbpc", "pb", "vdd", 0.5),
     Device("Mn", "nmos", "out", "out1", "vss", "vss", 0.45),
     Device("Ml", "pmos", "out", "vbp", "vdd", "vdd", 1.0),
 ]
