@@ -107,7 +107,9 @@ def test_garbled_table_fails(tmp_path):
 def write_op(folder, out_offset=0.0):
     nets = {"vdd": 3.3, "inp": 0.4125, "inn": 0.4125, "out": 1.65 + out_offset, "vbp": 2.5,
             "vbpc": 2.0, "vbn": 0.85, "vbnc": 1.1, "out1": 0.75, "cn": 0.4, "cnd": 0.41,
-            "tail": 1.3, "tailc": 2.85, "mg": 2.2, "da": 2.85, "db": 2.85, "sa": 3.2, "sb": 3.2}
+            "tail": 1.3, "tailc": 2.85, "mg": 2.2, "da": 2.85, "db": 2.85, "sa": 3.2, "sb": 3.2,
+            "ga": 0.4125, "gb": 0.4125, "na": 0.396, "nb": 0.406, "pa": 2.85, "pb": 2.85,
+            "md": 0.75, "lv": 1.6}
     names = list(nets)
     lines = [" ".join(["time"] + names)]
     for time in (0.0, 1e-6, 2e-6):
