@@ -315,3 +315,33 @@ and each operating point of the extracted circuit takes 7 to 12 s through the fa
 Three workers a bench instead of two took the model bench at ss_cold from 120 to 83 s (``signoff sim ... model --corner ss_cold``, both beside other simulations).
 CI as a whole took 23.7 and 25.8 minutes. The two benches stay over the two-minute aim under
 CI's load.
+
+Chopping kept the cascodes' offset
+----------------------------------
+
+Before the choppers went in, the offset bench without mismatch gave 0.47 mV at tt (0.33 to
+0.58 mV over the corners), and none of it moves with chop. The NMOS cascodes (100/0.45 um) had
+their drains at out1 (0.81 V) and at mg (2.27 V), which left cn 29.4 mV below cnd, and the sinks'
+and pair's output conductance turned that into a current error outside every chopper. Longer
+cascodes alone were not enough: 222/1 um gave 0.19 mV and 444/2 um 0.11 mV, while the
+gain margin fell from 16.2 to 11.7 dB at tt as cn's pole came down (``signoff sim ... offset
+loop --schematic``, tt). We kept 222/1 um and added a leveller on the mirror side: XMcb now works
+into a second NMOS (XMcl) whose gate is out1 lifted by a PMOS follower, so that XMcb's drain
+follows out1 within a few tens of mV at every corner. The systematic offset fell to 10 to 32 uV
+(schematic, four corners).
+
+Chop bench without an operating point
+-------------------------------------
+
+The first chop bench started from the operating point at full supply. One mismatch sample of
+ten at tt found none (gmin and source stepping and the transient fallback all failed, with the
+bias lines diverging), so the bench gave no figure for it. The bench now ramps the supply over
+1 us and takes its first point at 10 us, as the offset bench does, and all ten samples run.
+
+Chop settling judged against the nominal level
+----------------------------------------------
+
+The first chop_settle readout refused any step whose level sat more than 5 mV from four times
+the input. With mismatch a 1.6 mV offset moves out by 6.4 mV, so two of three samples at tt
+failed as not working. The level check now allows 20 mV, room for a 3-sigma offset at out, and
+the settling is judged against the new state's own settled level as before.
