@@ -1,5 +1,5 @@
 CONFIG := signoff/cesdriveamp.toml
-BENCHES := function current startup closed loop settle ground noise offset op kick model record
+BENCHES := function current startup closed loop settle ground noise offset chop chop_settle op kick model record
 BLOCKS := divider pdctl bias
 DRAWN := core bias divider pdctl
 # the whole circuit first, then one configuration a drawn block
@@ -8,7 +8,7 @@ PYTHON ?= python3
 # the kit's PCells need the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup gmid blocks layout model model-record rules plot table crossings compare datasheet pytest signoff test clean
+.PHONY: all setup gmid blocks layout model model-record chop-high rules plot table crossings compare datasheet pytest signoff test clean
 
 all: gmid layout table
 
@@ -58,6 +58,11 @@ model-record: setup model layout
 	  signoff sim $(CONFIG) record --corner $$corner --out build/model_record/$$corner \
 	    | grep -v "^Not a sign-off"; \
 	done
+
+# LOOP, NOISE AND HEADROOM WITH CHOP HIGH at tt, beside the sign-off's runs with chop low
+chop-high: layout
+	signoff sim $(CONFIG) loop noise op --corner tt --at chop_high=1 --out build/chop_high \
+	  | grep -v "^Not a sign-off"
 
 rules: layout
 	@for block in $(DRAWN); do \

@@ -906,7 +906,24 @@ PINS = [("vdd", "supply", "amplifier supply"),
         ("sgnd", "ground", "signal ground, the divider's return and the vbnc filter's reference"),
         ("inp", "input", "non-inverting input"),
         ("out", "output", "drives the sampling capacitor"),
-        ("pd", "input", "power-down, active high, CMOS levels at vdd")]
+        ("pd", "input", "power-down, active high, CMOS levels at vdd"),
+        ("chop", "input", "chopper state, CMOS levels at vdd; held at either level the "
+                          "amplifier is plain")]
+
+CHOPPED = """\
+For DC-precise inputs the converter's sequencer toggles chop once per conversion, just after the
+sampling switch opens, and adds each pair of codes taken in opposite states. The chop pin swaps
+the input pair's gates, the pair-and-sink nodes against the NMOS cascodes, and the mirror's drains
+against the PMOS cascodes, so the offset of the pair, the sinks and the mirror appears at out as
++4 Vos in one state and -4 Vos in the other, and the pair's sum cancels it. The toggle's step of
+8 Vos settles like any small step long before the next acquisition. The output rate is half the
+conversion rate in this mode. The cascodes and the output stage are not chopped, so their share
+of the offset stays, and the mirror side's NMOS cascode works into a leveller that holds its drain
+near out1 to keep that share small."""
+
+CHOPPED_ROWS = [("chop_offset", "pair-averaged input offset, worst of 10 samples"),
+                ("offset_systematic", "plain-mode input offset without mismatch"),
+                ("chop_settle", "settling to 80 uV after a toggle, worst of 3 samples")]
 
 CONDITIONS = [("supply, vdd to vss", "3.0", "3.3", "3.6", "V"),
               ("temperature", "-40", "27", "85", "C"),
@@ -914,6 +931,22 @@ CONDITIONS = [("supply, vdd to vss", "3.0", "3.3", "3.6", "V"),
               ("output, out", "0.3", "", "2.5", "V"),
               ("load on out", "", "10", "", "pF"),
               ("source resistance", "", "50", "", "ohm")]
+
+
+def chopped_table(rows, corners):
+    """Worst entry of each chopped-mode row at each corner, by magnitude."""
+    by_name = {row.name: row for row in rows}
+    records = []
+    for name, label in CHOPPED_ROWS:
+        if name not in by_name:
+            raise DatasheetError(f"the configuration has no row {name}")
+        row = by_name[name]
+        cells = []
+        for corner in corners:
+            values = [entry.value for entry in row.entries if corner_of(entry.where) == corner]
+            cells.append(number(max(values, key=abs)) if values else "not run")
+        records.append((f"{label} ({row.unit})", *cells))
+    return table(("Figure", *corners), records)
 
 
 def table(header, records, widths=None):
@@ -987,6 +1020,13 @@ def document(context):
         note += " The model rows stay empty until the run includes the benches named model and record."
     lines += wrap(note)
     lines += record_note(context["rows"], record)
+
+    lines += heading("Chopped mode", "-")
+    lines += CHOPPED.splitlines() + [""]
+    lines += wrap(f"The figures below come from the {run_label(record)}, with chop driven by the "
+                  "benches chop, chop_settle and offset.")
+    lines += chopped_table(context["rows"], [corner["name"] for corner in context["config"]["corner"]])
+    lines += [""]
 
     lines += heading("Typical performance curves", "-")
     lines += wrap(f"Unless a caption says otherwise, every curve comes from the run folders of "
