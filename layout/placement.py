@@ -372,6 +372,46 @@ def matched_rows(kind, a, b, bottom=(), pairs=1):
     return rows
 
 
+def chopper_rows(kind, names, count=2):
+    """A chopper's switches as single fingers in count rows, taken in turn round the ring in
+    which each switch shares a net with the next, so that neighbouring fingers share their
+    diffusion wherever the nets allow. The order runs on from row to row and the upper rows
+    mirror the lower ones, which gives every switch the same finger count and one common
+    centroid. A tied dummy ends each row, and the last switch's gate has its bar below."""
+    devices = [mos(name) for name in names]
+    if len({(d["finger"], d["l"], d["ng"]) for d in devices}) != 1:
+        raise ValueError(f"{names} differ in size")
+
+    def orient(device, net):
+        """Source and drain strips, the one on net first where the device has it."""
+        if device["d"] == net and device["s"] != net:
+            return [device["d"], device["s"]]
+        return [device["s"], device["d"]]
+
+    ring, net = [], devices[0]["s"]
+    while len(ring) < len(devices):
+        rest = [k for k in range(len(devices)) if k not in ring]
+        ring.append(next((k for k in rest if net in (devices[k]["s"], devices[k]["d"])), rest[0]))
+        net = orient(devices[ring[-1]], net)[1]
+    fingers = [devices[ring[k % len(ring)]] for k in range(len(ring) * devices[0]["ng"] // 2)]
+    per_row = 2 * len(fingers) // count
+    if devices[0]["ng"] % 2 or count % 2 or per_row * count != 2 * len(fingers):
+        raise ValueError(f"{names}: {2 * len(fingers)} fingers do not fill {count} rows")
+    lower = [fingers[k:k + per_row] for k in range(0, len(fingers), per_row)]
+    rows = []
+    for order in lower + [row[::-1] for row in lower[::-1]]:
+        first, second = order[0], order[1]
+        net = first["s"] if first["d"] in (second["s"], second["d"]) else first["d"]
+        units = []
+        for device in order:
+            strips = orient(device, net)
+            units.append((strips, [device["g"]]))
+            net = strips[1]
+        units = [dummy(units[0][0][0])] + units + [dummy(units[-1][0][-1])]
+        rows.append(Row(kind, devices[0]["finger"], devices[0]["l"], units, [devices[-1]["g"]]))
+    return rows
+
+
 def split_rows(kind, name, count=2):
     """One device in parallel rows, no dummies."""
     entry = mos(name)
