@@ -7,8 +7,8 @@ Vpd pd 0 0
 
 * START-UP, THEN STATE A AT OUT 0.5 V, STATE B AT 0.5 AND 2.3 V, STATE A AT 2.3 V
 * The supply ramps, because some mismatch samples found no operating point at full supply.
-Vchop chop 0 pwl(0 0 10u 0 10.002u {vdd} 16u {vdd} 16.002u 0)
-Vin src 0 pwl(0 0.125 12u 0.125 12.01u 0.575)
+Vchop chop 0 pwl(0 0 8u 0 8.002u {vdd} 14u {vdd} 14.002u 0)
+Vin src 0 pwl(0 0.125 10u 0.125 10.01u 0.575)
 Rs src inp 50
 Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
@@ -20,15 +20,15 @@ Cl out 0 10p
 .control
 set num_threads=1
 save v(out) v(inp)
-tran 5n 18u 0 20n
-meas tran out_a1 avg v(out) from=9.5u to=10u
-meas tran in_a1 avg v(inp) from=9.5u to=10u
-meas tran out_b1 avg v(out) from=11.5u to=12u
-meas tran in_b1 avg v(inp) from=11.5u to=12u
-meas tran out_b2 avg v(out) from=15.5u to=16u
-meas tran in_b2 avg v(inp) from=15.5u to=16u
-meas tran out_a2 avg v(out) from=17.5u to=18u
-meas tran in_a2 avg v(inp) from=17.5u to=18u
+tran 5n 16u 0 20n
+meas tran out_a1 avg v(out) from=7.5u to=8u
+meas tran in_a1 avg v(inp) from=7.5u to=8u
+meas tran out_b1 avg v(out) from=9.5u to=10u
+meas tran in_b1 avg v(inp) from=9.5u to=10u
+meas tran out_b2 avg v(out) from=13.5u to=14u
+meas tran in_b2 avg v(inp) from=13.5u to=14u
+meas tran out_a2 avg v(out) from=15.5u to=16u
+meas tran in_a2 avg v(inp) from=15.5u to=16u
 
 * OFFSETS
 let gain_a = (out_a2 - out_a1)/(in_a2 - in_a1)

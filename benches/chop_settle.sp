@@ -1,15 +1,15 @@
-* cesdriveamp chop settling: chop toggled both ways at out 0.3, 1.65 and 2.5 V, to 80 uV
+* cesdriveamp chop settling: chop toggled both ways at out vout, settled to 80 uV
 .include $ROOT/spice/cesdriveamp.spice
+.param vout=1.65
+.csparam level={vout}
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Vpd pd 0 0
 
-* TOGGLES 1 us apart, after the start-up and 2 us after each level step
-Vchop chop 0 pwl(0 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0
-+ 10u 0 10.002u {vdd} 11u {vdd} 11.002u 0
-+ 14u 0 14.002u {vdd} 15u {vdd} 15.002u 0)
-Vin src 0 pwl(0 0.075 8u 0.075 8.01u 0.4125 12u 0.4125 12.01u 0.625)
+* TOGGLES 0.6 us apart, after the start-up
+Vchop chop 0 pwl(0 0 6u 0 6.002u {vdd} 6.6u {vdd} 6.602u 0)
+Vin src 0 {vout/4}
 Rs src inp 50
 Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
@@ -23,13 +23,13 @@ Cl out 0 10p
 .control
 set num_threads=1
 save v(out)
-tran 0.5n 16u 0 1n
+tran 0.5n 7.2u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata chop_settle.txt v(out)
-echo "toggles = 6e-6 7e-6 10e-6 11e-6 14e-6 15e-6" > chop_settle.par
-echo "ends = 7e-6 8e-6 11e-6 12e-6 15e-6 16e-6" >> chop_settle.par
-echo "levels = 0.3 0.3 1.65 1.65 2.5 2.5" >> chop_settle.par
+echo "toggles = 6e-6 6.6e-6" > chop_settle.par
+echo "ends = 6.6e-6 7.2e-6" >> chop_settle.par
+echo "levels = $&level $&level" >> chop_settle.par
 echo "window = 200e-9" >> chop_settle.par
 echo "tolerance = 80e-6" >> chop_settle.par
 .endc
