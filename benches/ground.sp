@@ -15,6 +15,10 @@ Cl out 0 10p
 * KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
 * every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
 .option klu
+* A 1 Gohm shunt on every node gives the pair's gates a DC path while the operating point
+* is searched. An iteration with both input switches off leaves them floating, and the
+* extracted chopped core then found no operating point at some corners.
+.option rshunt=1e9
 .control
 set num_threads=1
 op

@@ -26,9 +26,10 @@ Iinj 0 n dc 0 ac 0
 * KLU instead of Sparse 1.3: on the extracted core's 600 fingers Sparse refactored at
 * every iteration and ran up to 16 times slower. KLU is kept out of .noise, where it fails.
 .option klu
-* A 1 Tohm shunt on every node gives the models' noise nodes a DC path. Without it the
-* operating point of the extracted chopped core ended in NaN under KLU at ff_cold.
-.option rshunt=1e12
+* A 1 Gohm shunt on every node gives the pair's gates a DC path while the operating point
+* is searched. An iteration with both input switches off leaves them floating, and the
+* extracted chopped core then found no operating point at some corners.
+.option rshunt=1e9
 .control
 set num_threads=1
 op

@@ -13,6 +13,10 @@ Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option method=gear reltol=1e-4
+* A 1 Gohm shunt on every node gives the pair's gates a DC path while the operating point
+* is searched. An iteration with both input switches off leaves them floating, and the
+* extracted chopped core then found no operating point at some corners.
+.option rshunt=1e9
 .control
 set num_threads=1
 op

@@ -5,9 +5,9 @@ XMl out vbp vdd vdd sg13_hv_pmos w=1365u l=1u ng=140 $ 105 vbp units, 1.05 mA
 
 * COMPENSATION
 * Cc returns to cn, the cascode's low-impedance source, never to out1.
-XCc1 out cn cap_cmim w=40.8u l=40.8u $ 2.5 pF
-XCc2 out cn cap_cmim w=40.8u l=40.8u $ 2.5 pF
-XC1 out1 vss cap_cmim w=36.5u l=36.5u $ 2 pF, damps the non-dominant pair
+XCc1 out cn cap_cmim w=43u l=43u $ 2.78 pF
+XCc2 out cn cap_cmim w=43u l=43u $ 2.78 pF
+XC1 out1 vss cap_cmim w=31.6u l=31.6u $ 1.5 pF, damps the non-dominant pair
 
 * POWER-DOWN CLAMP
 XMoff out1 enb vss vss sg13_hv_nmos w=2u l=0.45u $ holds out1 low in power-down, leakage only

@@ -10,6 +10,10 @@ Xdut vdd vss 0 inp out pd chop cesdriveamp
 Cl out 0 10p
 
 .option klu
+* A 1 Gohm shunt on every node gives the pair's gates a DC path while the operating point
+* is searched. An iteration with both input switches off leaves them floating, and the
+* extracted chopped core then found no operating point at some corners.
+.option rshunt=1e9
 .control
 set num_threads=1
 * An operating point can sit in the beta multiplier's zero-current state, so

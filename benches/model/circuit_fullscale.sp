@@ -13,6 +13,10 @@ Cl out 0 10p
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-12
 .option klu
+* A 1 Gohm shunt on every node gives the pair's gates a DC path while the operating point
+* is searched. An iteration with both input switches off leaves them floating, and the
+* extracted chopped core then found no operating point at some corners.
+.option rshunt=1e9
 .control
 set num_threads=1
 save v(out)

@@ -23,6 +23,10 @@ Vx n inn 0
 Iinj 0 n dc 0 ac 0
 
 .option klu
+* A 1 Gohm shunt on every node gives the pair's gates a DC path while the operating point
+* is searched. An iteration with both input switches off leaves them floating, and the
+* extracted chopped core then found no operating point at some corners.
+.option rshunt=1e9
 .control
 set num_threads=1
 op
