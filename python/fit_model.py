@@ -202,10 +202,12 @@ def _slew_limit(slope, linear):
 def fit_slew(time, out, linear, vos=0.0, edges=STEP_EDGES, inputs=STEP_INPUTS):
     """Stage-1 slew limits, rising and falling, from the 1 V and the high steps, in V/s.
 
-    At each step's fastest point the output's slope is set against the rate that the
-    loop's gain-bandwidth gives for the input error there, taken one pair delay earlier,
-    and the tanh limit that joins the two is solved for. Each direction takes the mean
-    of its two steps.
+    The rising limit is the mean of the two rising steps' fastest slopes, because the tail
+    current charging Cc caps the rise and the tanh solve below read no limit there. It then
+    gave three times the slope, and full-scale rises came out 19 to 25 % fast. At each
+    falling step's fastest point the output's slope is set against the rate that the loop's
+    gain-bandwidth gives for the input error there, taken one pair delay earlier, and the
+    tanh limit that joins the two is solved for.
     """
     gbw = linear["gain"] * linear["fpole"] * 2 * np.pi
     delay = 2 * linear["damping"] / (2 * np.pi * linear["fpair"])
@@ -221,8 +223,11 @@ def fit_slew(time, out, linear, vos=0.0, edges=STEP_EDGES, inputs=STEP_INPUTS):
         measured = abs(slope[index])
         if measured <= 0 or np.sign(slope[index]) != (1 if rising else -1):
             raise ValueError("the steps do not rise and fall where expected")
-        lag = float(np.interp(time[index] - delay, time, error))
-        limits["rise" if rising else "fall"].append(_slew_limit(measured, gbw * abs(lag)))
+        if rising:
+            limits["rise"].append(measured)
+        else:
+            lag = float(np.interp(time[index] - delay, time, error))
+            limits["fall"].append(_slew_limit(measured, gbw * abs(lag)))
     if len(limits["rise"]) != 2 or len(limits["fall"]) != 2:
         raise ValueError("the step record does not hold two rising and two falling steps")
     return float(np.mean(limits["rise"])), float(np.mean(limits["fall"]))
