@@ -345,3 +345,58 @@ The first chop_settle readout refused any step whose level sat more than 5 mV fr
 the input. With mismatch a 1.6 mV offset moves out by 6.4 mV, so two of three samples at tt
 failed as not working. The level check now allows 20 mV, room for a 3-sigma offset at out, and
 the settling is judged against the new state's own settled level as before.
+
+Gain margin of the drawn chopped core
+-------------------------------------
+
+With the choppers drawn and extracted, the gain margin at ff_cold, out 2.5 V, came out at
+9.64 dB against 10 dB (``signoff sim ... loop closed``, every block extracted), 2.1 dB below the
+schematic. The pair-and-sink nodes carry about 1 pF of wiring each, and through the 18 ohm
+folding switches that adds to cn. Cascodes of 155/0.7 um gave 0.6 dB back on the schematic but
+raise their threshold mismatch term, so we kept 222/1 um. Cc went from 2 x 2.5 to 2 x 2.78 pF
+and C1 from 2 to 1.5 pF: 10.6 dB at ff_cold extracted, with the bandwidth at ss_hot down from
+12.2 to 10.3 MHz. A C1 of 1 pF gave more margin but put the kick's forward bias at 0.403 V at
+ff_cold on the schematic.
+
+Operating point of the chopped core
+-----------------------------------
+
+With every block extracted, the runs that start from an operating point at full supply failed
+at some corners (kick, settle and settle_high at tt, noise at tt and ss_cold), with NaN on every
+node and a singular matrix at a divider resistor's inner node. A 1 Gohm resistor from each of
+the pair's gates to vss in a copy of the extracted core removed the failure. The solver meets
+iterations in which the driver's two phases are both low, the input switches are off, and the
+pair's gates have no DC path. The benches that start from an operating point now carry
+``.option rshunt=1e9``. A 1 Tohm and a 10 Gohm shunt left the kick run at tt failing. The
+1 Gohm shunt lowers the gain margin at ff_cold, out 2.5 V, from 10.57 to 10.34 dB and raises the
+bandwidth at ss_hot from 10.33 to 10.55 MHz, because the bias lines' high-impedance nodes move a
+little. The benches that ramp the supply (offset, chop, op, start-up) need no shunt.
+
+Model's full-scale rise after the compensation change
+-----------------------------------------------------
+
+After Cc grew, model_fullscale missed at ss_hot (25.3 %, ``signoff sim ... model``): the model
+rose in 192 ns and the transistors in 257 ns. The fit solved the rising slew limit through the
+tanh at the 1 V and high steps' fastest points, found no limit there, and put it at three times
+the slope, so the full-scale rise slewed too fast. The rising limit is now the mean of the two
+rising steps' fastest slopes, which the tail current charging Cc sets. The full-scale error fell
+to 1.0 to 9.4 % over the corners, still without the full-scale step in the fit. The falling
+limit stays with the tanh, because the steepest falling slope made the fall 17.5 % slow at ss_hot.
+
+Chop settling runs over two minutes
+-----------------------------------
+
+The first chop_settle bench toggled twice at each of the three output levels in one run. With
+every block extracted it took 288 s a run at tt, most of it in the 2 ns after each toggle, where
+the phase driver's edges force small steps. A 5 and a 10 ns step limit cut it only to about
+100 s. The bench now runs once per output level, each run about a minute.
+
+Chopped offset stretch
+----------------------
+
+The chopped offset meets its 76 uV but not the 20 uV stretch: 19.7 to 30.5 uV over ten samples
+at tt with every block extracted. Most of it is the plain mode's own offset, which chopping
+keeps: the PMOS cascodes' drains sit at out1 and mg, so their sources differ by 6.4 mV and the
+mirror's halves by a little current. PMOS cascodes of 400/1 um took the systematic offset at tt
+from 24 to 8 uV on the schematic, but the gain margin at ff_cold fell to 10.8 dB on the
+schematic, which the drawn core would not keep above 10 dB. They were not kept.
