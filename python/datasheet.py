@@ -878,7 +878,7 @@ INTRODUCTION = """\
 cesdriveamp is a non-inverting amplifier with a gain of 4 that drives the 10 pF sampling
 capacitor of a 12-bit SAR converter. It is built from sg13_hv devices of IHP SG13G2. A folded
 cascode with a PMOS input pair drives an NMOS common-source output stage with a PMOS
-current-source load. Two 2.5 pF cap_cmim return from the output to cn, the source of the
+current-source load. Two 2.78 pF cap_cmim return from the output to cn, the source of the
 first stage's output-side NMOS cascode. This cascode (indirect) compensation leaves the loop
 without a right-half-plane zero, and no capacitor joins the output device's gate to its drain,
 so ripple on vss does not reach the output through one. The gain is set by an rppd divider of

@@ -24,7 +24,7 @@ CIRCUIT = ["circuit_loop.sp", "circuit_noise.sp", "circuit_fullscale.sp", "circu
 MODEL = ["model_closed.sp", "model_loop.sp", "model_settle.sp", "model_steps.sp", "model_kick.sp",
          "model_fullscale.sp", "model_noise.sp"]
 WORKERS = 3
-TIMEOUT = 300  # s for one ngspice run
+TIMEOUT = 900  # s for one ngspice run, a guard against a hung run: under CI's load one took over 300 s
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|operating point off|start level off|no such command|"
                     r"Unable to open input file|cannot open", re.M)
