@@ -93,6 +93,11 @@ datasheet: layout model
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# CHOP SEQUENCER TESTBENCHES in Icarus, which print their figures and judge none
+.PHONY: logic
+logic:
+	$(PYTHON) python/logic_bench.py
+
 # Every configuration runs even when one fails, so one log shows every verdict.
 signoff: setup layout model
 	@status=0; \

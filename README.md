@@ -154,6 +154,43 @@ on every block's GDS.
 
 ![layouts of the four blocks](doc/layout.png)
 
+## Chop sequencer
+
+logic/chopseq.sv is the converter's side of the chop pin, written as synthesisable
+SystemVerilog for the kit's 1.2 V standard cells with one 32 MHz clock. In the chopped mode it
+toggles chop just after each sample and adds each pair of codes taken in opposite chop states,
+so the amplifier's offset cancels and results come at half the conversion rate. With enable low,
+chop holds its level and each code passes through doubled, so the result keeps its scale in
+both modes. chop leaves the logic at 1.2 V and needs a level shifter to the amplifier's vdd.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | controller clock, 32 MHz |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released synchronously with clk |
+| enable | input | 1 | chopped mode |
+| sample | input | 1 | one-clock pulse, the sampling switch has opened |
+| done | input | 1 | one-clock pulse, conversion complete and code valid |
+| cancel | input | 1 | one-clock pulse, conversion abandoned |
+| code | input | 12 | the conversion's code |
+| chop | output | 1 | to the amplifier's chop pin |
+| result | output | 13 | sum of a pair, or the code doubled with enable low |
+| valid | output | 1 | one-clock strobe, in the clock after done |
+
+A code waiting for its pair is dropped on reset, on cancel and in every clock with enable low,
+and two codes taken in the same chop state (after a restarted conversion, for example) are
+never added. The rules that the controller must meet are stated beside the ports in the RTL.
+
+The testbenches run in Icarus through python/logic_bench.py (`make logic`), which prints
+failures, checked and reset_unknowns for signoff. logic/tb_chopseq.sv drives the sequencer from
+a random controller with fixed seeds and a converter model whose code carries an offset of up to
+60 codes with the sign of chop. It checks chop in every clock against its own sequence, every
+result against the sum of the two codes and of their true codes (the doubled code with enable
+low), and that valid stays low in every other clock. logic/tb_chopseq_reset.sv holds the inputs
+unknown through each reset and counts unknown outputs from then on. On the RTL, `make logic`
+gives 3553 checked results, 0 failures and 0 reset_unknowns. Yosys 0.69 (`synth -top chopseq`)
+makes 124 generic cells with 31 flip-flops and no latch, and mapped onto the kit's typical
+1.2 V library (dfflibmap and abc) it makes 158 cells and 2883 um2.
+
 ## Use
 
 ```
@@ -163,13 +200,14 @@ make crossings  # the crossing corners, written to doc/crossings.rst (not part o
 make compare    # cascode against Miller compensation, written to doc/compare.rst
 make datasheet  # doc/datasheet.rst and its plots, from the last signoff run
 make model-record  # the record bench alone at every corner, into build/model_record/
+make logic      # the chop sequencer's testbenches in Icarus
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on signoff/pending. It also needs ngspice 45 with OSDI, the IHP SG13G2 kit under PDK_ROOT, and
-Python 3. make installs numpy, pytest, matplotlib and gdstk into the Python that runs each
-script the first time a target needs them. The layout scripts need a Python with the klayout
+on signoff/pending. It also needs ngspice 45 with OSDI, the IHP SG13G2 kit under PDK_ROOT, Icarus
+Verilog (iverilog and vvp) for the sequencer's tests, and Python 3. make installs numpy, pytest,
+matplotlib and gdstk into the Python that runs each script the first time a target needs them. The layout scripts need a Python with the klayout
 module (PYTHON_EXE, or python3 with the klayout package), and the model needs OpenVAF.
 
 `.ci/run` took 23.7 and 25.8 minutes in two runs on a clean clone with an empty HOME on 8
@@ -185,6 +223,7 @@ model and record benches took 188 to 312 s a corner.
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, stage1, stage2, core, divider, pdctl, and the top level cesdriveamp; stage2_miller for the comparison only |
 | model/ | the Verilog-A model |
+| logic/ | the chop sequencer's RTL and its testbenches |
 | benches/ | ngspice decks of the sign-off rows, and benches/blocks/ with one testbench a block |
 | python/ | gm/ID sweeps, the phase-margin finder, settling and noise readouts, and the benches' post scripts |
 | tests/ | Python tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
