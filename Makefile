@@ -98,6 +98,11 @@ pytest: setup
 logic:
 	$(PYTHON) python/logic_bench.py
 
+# CHOP SEQUENCER PLACE AND ROUTE in ORFS, with its slack at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) python/flow_bench.py
+
 # Every configuration runs even when one fails, so one log shows every verdict.
 signoff: setup layout model
 	@status=0; \

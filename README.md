@@ -191,6 +191,32 @@ gives 3553 checked results, 0 failures and 0 reset_unknowns. Yosys 0.69 (`synth 
 makes 124 generic cells with 31 flip-flops and no latch, and mapped onto the kit's typical
 1.2 V library (dfflibmap and abc) it makes 158 cells and 2883 um2.
 
+The sequencer is placed and routed in the kit's stock OpenROAD flow (ORFS) by
+python/flow_bench.py (`make flow`), from flow/config.mk and flow/chopseq.sdc. The SDC sets the
+32 MHz clock, input and output delays of 60 % of the period, which leave the controller most of
+each cycle, and derates of 5 % early and late. The flow repairs timing at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) corners. The script then times the finished layout in OpenROAD
+once per corner, with one corner's Liberty loaded, the committed SDC and the flow's own OpenRCX
+parasitics, and prints the figures below for signoff. The flow's `make lvs` fails as installed
+on this machine, so the routed netlist is not compared with the layout.
+
+The figures come from the extracted layout of one `make flow` run on this machine (ORFS with
+OpenROAD 26Q2 and Yosys 0.69, 75 s on 2 cores).
+
+| Figure | Value |
+|---|---|
+| setup_slack_slow_ns | 9.596 |
+| hold_slack_slow_ns | 0.427 |
+| setup_slack_fast_ns | 11.291 |
+| hold_slack_fast_ns | 0.180 |
+| drc_violations | 0 |
+| die | 125.91 x 125.91 um |
+| cells, fill left out | 260 (31 flip-flops, 62 repair buffers, 10 in the clock tree) |
+| instance area | 4008 um2, 51 % of the core |
+
+ORFS's own synthesis makes 194 cells. Placement adds 32 port buffers and 12 buffers on four nets
+over the fanout limit of 8, and the timing repair after the clock tree adds 21 hold buffers.
+
 ## Use
 
 ```
@@ -201,6 +227,7 @@ make compare    # cascode against Miller compensation, written to doc/compare.rs
 make datasheet  # doc/datasheet.rst and its plots, from the last signoff run
 make model-record  # the record bench alone at every corner, into build/model_record/
 make logic      # the chop sequencer's testbenches in Icarus
+make flow       # the chop sequencer through ORFS, with its slack at both corners
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last line is the
@@ -224,6 +251,7 @@ model and record benches took 188 to 312 s a corner.
 | spice/ | one hand-written subcircuit a block: bias, stage1, stage2, core, divider, pdctl, and the top level cesdriveamp; stage2_miller for the comparison only |
 | model/ | the Verilog-A model |
 | logic/ | the chop sequencer's RTL and its testbenches |
+| flow/ | the chop sequencer's ORFS configuration, SDC, tracks and global routing settings |
 | benches/ | ngspice decks of the sign-off rows, and benches/blocks/ with one testbench a block |
 | python/ | gm/ID sweeps, the phase-margin finder, settling and noise readouts, and the benches' post scripts |
 | tests/ | Python tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -1,6 +1,6 @@
 # Test cases
 
-The data files in this folder are generated, by make_cases.py or by ngspice from the two decks in ngspice/, and the tests read them as fixed inputs. test_cases.py checks that the committed files still match make_cases.py.
+The data files in this folder are generated, by make_cases.py, by ngspice from the two decks in ngspice/ or by OpenROAD in flow/, and the tests read them as fixed inputs. test_cases.py checks that the committed files still match make_cases.py.
 
 | Files | Generator | Content |
 |---|---|---|
@@ -11,5 +11,10 @@ The data files in this folder are generated, by make_cases.py or by ngspice from
 | ngspice/probe_loop.txt, ngspice/probe_step.txt | ngspice 45 from ngspice/probe.cir | the same two-pole loop gain built from ideal sources, and the step of a 1 ns RC |
 | ngspice/noise_probe.raw | ngspice 45 from ngspice/noise_probe.cir, at test time | noise of an sg13_hv_nmos common-source stage loaded by a resistor and by an rppd in series with an sg13_hv_nmos switch, tt models at 27 C |
 | ngspice/noise_schematic.raw, ngspice/noise_drawn.raw | ngspice 45 from ngspice/noise_divider.cir, at test time | noise at fb of two rppd dividers with shorted dummies and an sg13_hv_nmos switch, one under schematic names and one under extracted names, each file with the other divider silent, tt models at 27 C |
+| flow/route_clean.log, flow/drc_clean.rpt, flow/sta_clean.log | OpenROAD 26Q2, by `make flow` | the detailed router's passes and its empty violation report, and the slow corner's timing session, from one run |
+| flow/route_stopped.log, flow/drc_stopped.rpt | OpenROAD 26Q2, detailed_route -droute_end_iter 1 | the same global route with detailed routing stopped after its second pass, 12 violations left |
+| flow/sta_unconstrained.log | OpenROAD 26Q2 | the slow corner's timing session of the same layout with the SDC's output delays removed |
+
+The flow/ logs are cut by hand to the detailed router's passes, and to check_setup and the figure lines of a timing session, and their paths are shortened to the project's root.
 
 The raw noise files are not committed. The tests write them into a temporary copy of this folder, by make_cases.py and by `ngspice -b noise_probe.cir` and `ngspice -b noise_divider.cir` in ngspice/, so the tests need ngspice and the PDK under /opt/pdk. To regenerate the committed files, run `python3 make_cases.py` here and `ngspice -b probe.cir` in ngspice/.
