@@ -201,7 +201,7 @@ parasitics, and prints the figures below for signoff. The flow's `make lvs` fail
 on this machine, so the routed netlist is not compared with the layout.
 
 The figures come from the extracted layout of one `make flow` run on this machine (ORFS with
-OpenROAD 26Q2 and Yosys 0.69, 75 s on 2 cores).
+OpenROAD 26Q2 and Yosys 0.69). Two runs took 75 and 76 s on 2 cores and gave the same figures.
 
 | Figure | Value |
 |---|---|
