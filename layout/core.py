@@ -387,8 +387,10 @@ tap("ptap1", "vss", clamp_x, clamp_x1, clamp_tap)
 clamp_top = clamp_y + clamp.finger + EDGE + WELL_MARGIN
 TOP.rect(TGO, clamp_x - WELL_MARGIN, clamp_tap - WELL_MARGIN, clamp_x1 + WELL_MARGIN, clamp_top)
 clamp_nets = [mos("XMoff")[key] for key in ("s", "d", "g")]
+# The columns reach below the lowest of the clamp's tracks, which can lie under its tie.
+clamp_y0 = min([clamp_tap] + [pmos.tracks[net] - 1.0 for net in clamp_nets])
 clamp_y1 = max(pmos.tracks[net] for net in clamp_nets) + 1.0
-columns(clamp_nets, clamp_x, clamp_x1, clamp_tap, clamp_y1)
+columns(clamp_nets, clamp_x, clamp_x1, clamp_y0, clamp_y1)
 
 # ROUTING BETWEEN BLOCKS
 # A net that spans bands has one Metal5 trunk, and each band's track of that net reaches it.
