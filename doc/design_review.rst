@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work, the first cut was reviewed before the core was
 drawn, and the plan for the drawn core was reviewed before drawing. The plan for drawing the
-other blocks and the work items that followed were reviewed last. The findings below are kept
-with the run of this project that covers each one. Unless a row names another run, figures in
+other blocks and the work items that followed were reviewed next, and the chopped-mode plan
+last. The findings below are kept with the run of this project that covers each one. Unless a row names another run, figures in
 the rows up to M8 come from ``signoff run signoff/cesdriveamp.toml`` at the four corners, with
 the core extracted from its layout (capacitance only) and the bias, pdctl and divider blocks
 simulated from their netlists with estimated wire loads. Figures marked "schematic" come from
@@ -409,3 +409,80 @@ Findings on the work items
        compiled model's supply stays at 1.7 mA from out 0.3 to 2.5 V, where the model before
        the repair gave 1.756 to 2.169 mA.
 
+
+Findings on the chopped-mode plan
+---------------------------------
+
+The figures in these rows come from ``signoff run signoff/cesdriveamp.toml`` in ``.ci/run`` on
+a clean clone (2026-12-26), with every block extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - No mismatch, either chop state. The NMOS cascodes' drains sat at out1 and at mg, 1.5 V
+       apart, which put cn 29.4 mV below cnd and gave 0.47 mV of offset at tt that is the
+       same in both states, so a pair's sum kept it.
+     - high
+     - The cascodes are 222/1 um (twice the intrinsic gain of 0.45 um), and the mirror side's
+       cascode works into a leveller (XMcl, its gate at out1 lifted by the PMOS follower XMf),
+       so that its drain follows out1. cn's pole fell from 0.90 to 1.19 GHz to 375 to 430 MHz
+       (schematic copy with Cc removed and the loop opened for AC, impedance at cn 3 dB below
+       its value at 100 MHz, four corners, not kept in CI), and Cc grew from 2 x 2.5 to
+       2 x 2.78 pF with C1 cut from 2 to 1.5 pF to keep the gain margin.
+     - offset_systematic at every corner: 24.0 uV (tt), 11.7 uV (ss_hot), 9.6 uV (ss_cold) and 32.0 uV (ff_cold), where the offset bench without mismatch gave 0.33 to 0.58 mV before (schematic). chop_offset at every corner: 46.8 uV worst of 40
+       samples (ff_cold). Phase margin 74.4 deg, gain margin 10.3 dB (both ff_cold, out 2.5 V), settling 129 ns
+       and ground rejection 42.8 dB (both ss_hot), the worst at every corner and output level.
+   * - C2
+     - The NMOS cascodes' threshold mismatch moves cn against cnd outside every chopper.
+     - high
+     - The term does not fall with the cascodes' gain: a copy with 1 mV in series with XMcb's
+       gate moved the pair-averaged offset by 13.1 uV (chop bench, tt, schematic; 11.6 uV per
+       mV on the old cascode), because the current error comes from the sinks' and pair's
+       output conductance. It falls with the cascodes' area instead. At 222 by 1 um the
+       threshold sigma scales to about 0.47 mV from the 1.04 mV of a 100 by 0.45 um device
+       (area scaling, an estimate), about 8.7 uV sigma at the input for the two.
+     - chop_offset, 10 samples at each corner: 46.8 uV worst (ff_cold), 37.1 uV at tt.
+   * - C3
+     - A sample whose conversion is aborted after the toggle, an extra conversion start, or a
+       reset in the middle of a pair: a sum of "the last two codes" adds two codes of one state
+       and keeps the whole offset with valid high, and a sliding sum gives the full rate.
+     - high
+     - logic/chopseq.sv latches chop with each sample, adds only consecutive codes of opposite
+       states, takes the next pair from the code after, and drops a waiting code on reset, on
+       cancel and with the mode off, so valid stays low until a fresh opposite-state pair.
+     - logic bench (logic/tb_chopseq.sv, seed 1): 3553 checked results, 0 failures, with 166
+       same-state codes, 95 opposite-state codes after a cancel, reset or mode change and 116
+       dones without a sample, none of which raised valid; 397 cancels, 425 restarts, 117
+       resets (38 in the middle of a pair). logic_failures and logic_reset_unknowns at 0, and
+       the every-second-toggle fault caught on logic_failures.
+   * - C4
+     - Without mismatch a toggle moves out only by its glitch, and a slow loop would pass.
+     - high
+     - chop_settle runs with 3 fixed-seed mismatch samples at every corner and judges each
+       toggle against the new state's own settled level.
+     - chop_settle, three output levels, both toggles, 3 samples at each corner: 187 ns worst
+       (ss_hot), on toggle steps of 1.9 to 7.2 mV at out.
+   * - C5
+     - 30 samples at four corners of a 38 s bench, and a fault rerunning it everywhere, would
+       take CI far beyond 30 minutes.
+     - medium
+     - chop_offset takes 10 samples at each corner in one run of 16 us (both states at two
+       levels). The mirror fault aims at chop_offset_tt, 5 samples at tt. chop_settle runs
+       once per output level, about a minute each.
+     - CI's recorded time: 51.2 minutes on 8 cores in the clean-clone run (2026-12-26), of
+       which the whole circuit's spec check took 2150 s and its faults group 796 s. The model
+       and record benches took 283 to 468 s a corner, above the two-minute aim. The chop
+       benches took about a minute a run.
+   * - W4
+     - A fault on a row that fails without it can catch nothing.
+     - medium
+     - chop_offset_tt is met, and the static-mirror fault aims at it.
+     - chop_offset_tt: 37.1 uV worst of 5. The faults group catches mirror-static on that row
+       (146 to 905 uV over the 5 samples).

@@ -316,6 +316,12 @@ Three workers a bench instead of two took the model bench at ss_cold from 120 to
 CI as a whole took 23.7 and 25.8 minutes. The two benches stay over the two-minute aim under
 CI's load.
 
+With the chopped core every transistor run of these benches is slower. In the first clean-clone
+run after the choppers went in, the loop run of the model bench passed the bench's own 300 s
+guard at tt and at one more corner, so the model rows had no figure there. The guard, which only
+catches a hung run, is now 900 s. In the next clean-clone run the model and record benches took
+283 to 468 s a corner, their transistor runs up to 347 s each.
+
 Chopping kept the cascodes' offset
 ----------------------------------
 
