@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from placement import (  # noqa: E402
     METAL1, METAL2, METAL3, METAL4, METAL5, PSD, VIA1, NWELL, TGO, TOPVIA1, TOPMETAL1, TOPCUT,
     WELL_MARGIN, WELL_SPACE, M3_W, M3_PITCH, M5_W, DEVICES, Band, Row, block, dummy, extent,
-    finish, m4, mos, pcell, pmos_well, start, tap, trunk, um, unit)
+    finish, m4, mos, pcell, pmos_well, start, tap, tracks, trunk, um, unit)
 
 TOP = start("bias", "bias.spice")
 
@@ -267,17 +267,7 @@ for offset, net in enumerate(["vbpi", "gate", "kick", "enb", "vbp", "vbpc", "vbn
     TRUNKS[net] = 12.0 + offset * 2.6
 
 spans = {}
-for band in (nmos, pmos, pullup_band):
-    for net, y in band.tracks.items():
-        xs = [x for n, b in TOP.wires[METAL3] for x in (b[0], b[2])
-              if n == net and b[1] <= y - 0.4 and b[3] >= y + 0.4]
-        if net in TRUNKS:
-            xs += [TRUNKS[net] - M5_W / 2, TRUNKS[net] + M5_W / 2]
-        xs += REACH.get((band, net), [])
-        if not xs:
-            raise RuntimeError(f"track {net} meets nothing")
-        m4(net, y, min(xs), max(xs))
-        spans.setdefault(net, []).append(y)
+tracks((nmos, pmos, pullup_band), TRUNKS, REACH, spans)
 for net, x in TRUNKS.items():
     trunk(net, x, min(spans[net]), max(spans[net]))
 

@@ -6,7 +6,7 @@ from placement import (  # noqa: E402
     ACTIV, BAR_GAP, BAR_H, CONT, CONTACT, GATPOLY, METAL1, METAL2, PSD, VIA1, METAL3, NWELL, TGO,
     METAL4, METAL5, TOPVIA1, TOPMETAL1, TOPCUT, TAP_H, EDGE, WELL_MARGIN, WELL_SPACE, M3_W,
     M3_PITCH, M4_PITCH, M5_W, DEVICES, Band, block, chopper_rows, columns, extent, finish, m4,
-    matched_rows, mos, pcell, pmos_well, side_tap, split_rows, start, tap, trunk, um)
+    matched_rows, mos, pcell, pmos_well, side_tap, split_rows, start, tap, tracks, trunk, um)
 
 TOP = start("core", "stage1.spice", "stage2.spice")
 
@@ -429,17 +429,7 @@ for name, band in (("XCc1", nmos), ("XC1", pmos)):
     spans.setdefault(net, []).append(y)
 REACH[(nmos, "chop")] = [driver_x0 - 2.0]
 
-for band in (nmos, pair_band, pmos):
-    for net, y in band.tracks.items():
-        xs = [x for n, b in TOP.wires[METAL3] for x in (b[0], b[2])
-              if n == net and b[1] <= y - 0.4 and b[3] >= y + 0.4]
-        if net in TRUNKS:
-            xs += [TRUNKS[net] - M5_W / 2, TRUNKS[net] + M5_W / 2]
-        xs += REACH.get((band, net), [])
-        if not xs:
-            raise RuntimeError(f"track {net} meets nothing")
-        m4(net, y, min(xs), max(xs))
-        spans.setdefault(net, []).append(y)
+tracks((nmos, pair_band, pmos), TRUNKS, REACH, spans)
 
 for net, x in TRUNKS.items():
     ys = spans[net]

@@ -507,6 +507,22 @@ def m4(net, y, x0, x1):
     TOP.wire(METAL4, net, x0, y - M4_W / 2, x1, y + M4_W / 2)
 
 
+def tracks(bands, trunks, reach, spans):
+    """Each band's Metal4 track of a net, from its Metal3 columns to its trunk and the reach
+    points given for it, with the track's height noted in spans."""
+    for band in bands:
+        for net, y in band.tracks.items():
+            xs = [x for n, b in TOP.wires[METAL3] for x in (b[0], b[2])
+                  if n == net and b[1] <= y - 0.4 and b[3] >= y + 0.4]
+            if net in trunks:
+                xs += [trunks[net] - M5_W / 2, trunks[net] + M5_W / 2]
+            xs += reach.get((band, net), [])
+            if not xs:
+                raise RuntimeError(f"track {net} meets nothing")
+            m4(net, y, min(xs), max(xs))
+            spans.setdefault(net, []).append(y)
+
+
 def trunk(net, x, y0, y1):
     TOP.wire(METAL5, net, x - M5_W / 2, y0 - M4_W, x + M5_W / 2, y1 + M4_W)
 
