@@ -1,4 +1,4 @@
-* cesdriveamp chopped offset: both chop states, each the intercept of two settled points
+* cesdriveamp chopped offset: both chop states, each the intercept of two points
 .include $ROOT/spice/cesdriveamp.spice
 
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -21,6 +21,8 @@ Cl out 0 10p
 set num_threads=1
 save v(out) v(inp)
 tran 5n 16u 0 20n
+* At ss_hot and ss_cold out has not settled from the supply ramp by 7.5 us, so state A's
+* first point there reads low; the later points come 1.5 us or more after a toggle.
 meas tran out_a1 avg v(out) from=7.5u to=8u
 meas tran in_a1 avg v(inp) from=7.5u to=8u
 meas tran out_b1 avg v(out) from=9.5u to=10u

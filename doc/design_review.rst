@@ -486,3 +486,9 @@ a clean clone (2026-12-26), with every block extracted, unless a row names anoth
      - chop_offset_tt is met, and the static-mirror fault aims at it.
      - chop_offset_tt: 37.1 uV worst of 5. The faults group catches mirror-static on that row
        (146 to 905 uV over the 5 samples).
+   * - W5
+     - The datasheet predates the chop pin; sgnd's tie to the quiet ground, offset sigma's
+       source and the slow corners' early chop readings go unsaid.
+     - medium
+     - Pin rows, source and notes in the README, datasheet and pending.
+     - tests/test_datasheet.py.

@@ -903,12 +903,14 @@ DIAGRAM = r"""
 
 PINS = [("vdd", "supply", "amplifier supply"),
         ("vss", "ground", "amplifier ground and substrate"),
-        ("sgnd", "ground", "signal ground, the divider's return and the vbnc filter's reference"),
+        ("sgnd", "ground", "signal ground, the divider's return and the vbnc filter's reference. "
+                           "Tie it to the quiet ground of the source and the sampling capacitor, "
+                           "never to vss. The gain and the ground rejection are referred to it."),
         ("inp", "input", "non-inverting input"),
         ("out", "output", "drives the sampling capacitor"),
         ("pd", "input", "power-down, active high, CMOS levels at vdd"),
-        ("chop", "input", "chopper state, CMOS levels at vdd; held at either level the "
-                          "amplifier is plain")]
+        ("chop", "input", "chopper state, CMOS levels at vdd. It must be driven, and held at "
+                          "either level it gives the plain amplifier.")]
 
 CHOPPED = """\
 For DC-precise inputs the converter's sequencer toggles chop once per conversion, just after the
@@ -921,6 +923,9 @@ conversion rate in this mode. The cascodes and the output stage are not chopped,
 of the offset stays, and the mirror side's NMOS cascode works into a leveller that holds its drain
 near out1 to keep that share small."""
 
+CHOPPED_SLOW_NOTE = ("At ss_hot and ss_cold the chop bench reads state A before out has settled "
+                     "from the supply ramp, so its figures there read low.")
+
 CHOPPED_ROWS = [("chop_offset", "pair-averaged input offset, worst of 10 samples"),
                 ("offset_systematic", "plain-mode input offset without mismatch"),
                 ("chop_settle", "settling to 80 uV after a toggle, worst of 3 samples")]
@@ -931,6 +936,26 @@ CONDITIONS = [("supply, vdd to vss", "3.0", "3.3", "3.6", "V"),
               ("output, out", "0.3", "", "2.5", "V"),
               ("load on out", "", "10", "", "pF"),
               ("source resistance", "", "50", "", "ohm")]
+
+
+def before_chop(rows):
+    """True when the run holds no chopped-mode figure, so it was made before the chop pin."""
+    names = {name for name, _ in CHOPPED_ROWS}
+    return not any(row.entries for row in rows if row.name in names)
+
+
+def offset_note(rows, config):
+    """How the offset sigma row was taken, and how the specification takes it."""
+    row = next((row for row in rows if row.name == "offset"), None)
+    if row is None:
+        return ""
+    source = figure_source(row.bench, config)
+    text = (f"Offset is the sigma of 30 mismatch samples at each corner, untrimmed, with the "
+            f"{source}.")
+    if source not in ("schematic", "model"):
+        text += (" The specification takes offset sigma from schematic mismatch, which gives a "
+                 "larger sigma than the extracted blocks on the same samples.")
+    return text
 
 
 def chopped_table(rows, corners):
@@ -1003,6 +1028,10 @@ def document(context):
                    corner_records) + [""]
 
     lines += heading("Electrical characteristics", "-")
+    if before_chop(context["rows"]):
+        lines += wrap("These figures, the curves and the characterisation grid come from the "
+                      "circuit before the chop pin was added. The README's Results give the "
+                      "shipped circuit's figures.")
     lines += wrap(f"Every figure in this table comes from the {run_label(record)}, whose verdict "
                   f"was {record.verdict}. Worst and best are taken over the corners, and over the "
                   "output levels or supply ramps where a row has them. Typical is tt at 3.3 V and "
@@ -1014,8 +1043,9 @@ def document(context):
                       "describe the files as they stand: "
                       + ", ".join(f"``{name}``" for name in record.changed) + ".")
     lines += characteristics_table(context["rows"], context["config"]) + [""]
-    note = ("Offset is the sigma of 30 mismatch samples at each corner, untrimmed. Supply "
-            "current is given at tt only, as the specification asks.")
+    note = " ".join(part for part in (offset_note(context["rows"], context["config"]),
+                                      "Supply current is given at tt only, as the specification "
+                                      "asks.") if part)
     if any(row.bench in MODEL_BENCHES and not row.entries for row in context["rows"]):
         note += " The model rows stay empty until the run includes the benches named model and record."
     lines += wrap(note)
@@ -1023,10 +1053,14 @@ def document(context):
 
     lines += heading("Chopped mode", "-")
     lines += CHOPPED.splitlines() + [""]
-    lines += wrap(f"The figures below come from the {run_label(record)}, with chop driven by the "
-                  "benches chop, chop_settle and offset.")
-    lines += chopped_table(context["rows"], [corner["name"] for corner in context["config"]["corner"]])
-    lines += [""]
+    if before_chop(context["rows"]):
+        lines += wrap(f"The {run_label(record)} holds no figure of this mode.")
+    else:
+        lines += wrap(f"The figures below come from the {run_label(record)}, with chop driven by "
+                      "the benches chop, chop_settle and offset.")
+        lines += chopped_table(context["rows"],
+                               [corner["name"] for corner in context["config"]["corner"]])
+        lines += [""] + wrap(CHOPPED_SLOW_NOTE)
 
     lines += heading("Typical performance curves", "-")
     lines += wrap(f"Unless a caption says otherwise, every curve comes from the run folders of "

@@ -158,6 +158,47 @@ def test_row_without_values_is_not_measured(tmp_path):
         "", "", "", "MHz", "not measured"]
 
 
+def with_row(folder, name, about, figure, entries, layout=True):
+    """The test configuration and values with one more row and its entries."""
+    config_path, values_path = write(folder, layout)
+    config = datasheet.load_config(config_path)
+    config["spec"].append({"name": name, "about": about, "figure": figure, "unit": "uV"})
+    values = datasheet.read_values(values_path)
+    if entries:
+        values[name] = ("uV", [datasheet.Entry(where, value) for where, value in entries])
+    return config, datasheet.build_rows(values, config)
+
+
+def test_a_run_without_chopped_figures_predates_the_chop_pin(tmp_path):
+    _, rows = with_row(tmp_path, "chop_offset", "pair-averaged input offset", "chop.vos_uv", [])
+    assert datasheet.before_chop(rows)
+    _, rows = with_row(tmp_path, "chop_offset", "pair-averaged input offset", "chop.vos_uv",
+                       [("tt", 37.1), ("ss_hot", 15.8)])
+    assert not datasheet.before_chop(rows)
+
+
+def test_offset_note_names_the_source_and_the_specification_measure(tmp_path):
+    measure = "The specification takes offset sigma from schematic mismatch"
+    config, rows = with_row(tmp_path, "offset", "offset sigma", "offset.vos_mv",
+                            [("tt", 0.56), ("ss_hot", 0.58)])
+    text = datasheet.offset_note(rows, config)
+    assert f"with the {EXTRACTED}." in text
+    assert measure in text
+    config, rows = with_row(tmp_path, "offset", "offset sigma", "offset.vos_mv",
+                            [("tt", 0.56), ("ss_hot", 0.58)], layout=False)
+    text = datasheet.offset_note(rows, config)
+    assert "with the schematic." in text
+    assert measure not in text
+    config, rows = load(tmp_path)
+    assert datasheet.offset_note(rows, config) == ""
+
+
+def test_sgnd_and_chop_pins_say_how_to_wire_them():
+    pins = {name: function for name, _, function in datasheet.PINS}
+    assert "never to vss" in pins["sgnd"]
+    assert "It must be driven" in pins["chop"]
+
+
 # BAD INPUT
 
 def test_missing_values_file_fails(tmp_path):
