@@ -406,3 +406,16 @@ keeps: the PMOS cascodes' drains sit at out1 and mg, so their sources differ by 
 mirror's halves by a little current. PMOS cascodes of 400/1 um took the systematic offset at tt
 from 24 to 8 uV on the schematic, but the gain margin at ff_cold fell to 10.8 dB on the
 schematic, which the drawn core would not keep above 10 dB. They were not kept.
+
+Chopped offset read before out settles
+--------------------------------------
+
+The chop bench reads state A's first point from 7.5 to 8 us, 6.5 us after the 1 us supply ramp.
+At ss_hot and ss_cold out is still falling then: in a copy of the bench that writes out (two
+mismatch samples at each of the two corners, every block extracted), out falls by 23 to 38 uV
+over the half microsecond before that window. The pair-averaged offset there reads low: the
+clean-clone sign-off run (every block extracted) gives 15.8 uV worst at ss_hot and 15.7 uV at
+ss_cold, where a copy that reads every point 10 us later gives 28.2 and 23.8 uV on 10 mismatch
+samples, above the 20 uV stretch. The 76 uV row holds either way. The bench is not changed yet;
+the README, the datasheet generator and signoff/pending say that its slow-corner figures read
+low.

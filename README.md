@@ -123,7 +123,10 @@ The mode's rows come from the same clean-clone run, with every block extracted:
 | plain-mode input offset without mismatch (uV) | reported | 24.0 | 11.7 | 9.6 | 32.0 |
 
 At ss_hot and ss_cold the chop bench reads state A before out has settled from the supply ramp,
-so its figures there read low.
+so its figures there read low. A copy of the chop bench that reads every point 10 us later
+(`signoff sim` at ss_hot and ss_cold, 10 mismatch samples, every block extracted, not kept)
+gives 28.2 uV worst at ss_hot, with 4 of 10 samples above 20 uV, and 23.8 uV at ss_cold, with
+2 of 10.
 
 The chop bench takes both states at out 0.5 and 2.3 V in one run of 16 us, and each state's
 offset is the intercept of its two points. The pair-averaged offset is the mean of the
